@@ -86,18 +86,9 @@ XMs11c op1   vcp   s11   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
 XMs12  s12   pt2   vdd   vdd   sg13_hv_pmos  w=8u   l=1u
 XMs12c op2   vcp   s12   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
 
-* ---- wire loads --------------------------------------------------------------
-XCwvg  vg    vss   cparasitic  c=3f
-XCwx   x     vss   cparasitic  c=5f
-XCwz   z     vss   cparasitic  c=5f
-XCwpz  pz    vss   cparasitic  c=2f
-XCwnz  nz    vss   cparasitic  c=2f
-XCwbp  bpo   vss   cparasitic  c=2f
-XCwbn  bno   vss   cparasitic  c=2f
-XCwd1  d1    vss   cparasitic  c=3f
-XCwd2  d2    vss   cparasitic  c=3f
-XCwt1  pt1   vss   cparasitic  c=3f
-XCwt2  pt2   vss   cparasitic  c=3f
-XCwgt  gt    vss   cparasitic  c=2f
+* ---- integrating capacitor -------------------------------------------------
+* Top plate on Z, bottom plate on vss. No lead resistor is fitted, because the
+* blocks measured in the biquad give a net lead at 2 MHz, not a lag.
+XCint  z     vss         cap_cmim            w=47.7u l=47.7u ; 3.41 pF, code 6 at 2.0 MHz
 
 .ends

@@ -18,7 +18,6 @@ XU3    vdd vss vref iin iin z3 z3 x1 hp z3 itail3 vref vbn vcn vbp vcp
 * ---- U1, first integrator ----------------------------------------------------
 XU1    vdd vss vref x1 x1 z1 z1 x2 bp iin itail1 vref vbn vcn vbp vcp
 +      b1p b1p b1n b1n                                                   ccta
-XC1    z1 vss                                                            cint
 
 * The spare on1 of U2 is tied to vss. Only its own NMOS cascode leaves
 * saturation, and the copy current it carries flows to ground.
@@ -26,7 +25,6 @@ XC1    z1 vss                                                            cint
 * ---- U2, second integrator ---------------------------------------------------
 XU2    vdd vss vref x2 x2 z2 z2 iin lp vss itail2 vref vbn vcn vbp vcp
 +      b2p b2p b2n b2n                                                   ccta
-XC2    z2 vss                                                            cint
 
 * ---- wire loads --------------------------------------------------------------
 XCwi   iin   vss   cparasitic  c=20f
