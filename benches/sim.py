@@ -27,6 +27,7 @@ TAIL_VDS_MIN = 0.30                # V, PMOS tail of every transconductor
 Z_DRIFT_MAX = 0.005                # V over the drift transient
 SUPPLY_RANGE = (150e-6, 1.2e-3)    # A from vdd, dead bias to runaway
 Z_NODES = ("xdut.z1", "xdut.z2", "xdut.z3")
+OUTPUT_METERS = ("i(vlhp)", "i(vlbp)", "i(vllp)")
 TAIL_NODES = ("xdut.xu1.gt", "xdut.xu2.gt", "xdut.xu3.gt")
 
 # Log lines that mean the operating point is not a plain DC solution, or that
@@ -263,7 +264,7 @@ def state_commands(tag):
     probes = " ".join(f"v({node})" for node in Z_NODES + TAIL_NODES)
     return [
         "op",
-        f"wrdata {tag}_op.txt {probes} v(xdut.xbias.ps) v(vdd) i(vdd)",
+        f"wrdata {tag}_op.txt {probes} v(xdut.xbias.ps) v(vdd) i(vdd) " + " ".join(OUTPUT_METERS),
         "tran 2n 1u",
         f"wrdata {tag}_drift.txt " + " ".join(f"v({node})" for node in Z_NODES),
         "destroy all",
@@ -281,7 +282,8 @@ def running_state(corner, code, nodes, tag, idc=2e-6, assembly=ASSEMBLY):
 
 def check_state(corner, tag):
     """Fail unless the DC state is the running state. Returns its figures."""
-    names = [f"v({node})" for node in Z_NODES + TAIL_NODES] + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"]
+    names = ([f"v({node})" for node in Z_NODES + TAIL_NODES] + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"]
+             + list(OUTPUT_METERS))
     point = read(corner, f"{tag}_op.txt", names)
     value = {name: float(point[name.lower()][0]) for name in names}
     vdd = value["v(vdd)"]
@@ -305,8 +307,10 @@ def check_state(corner, tag):
         problems.append(f"Z node drift {worst * 1e3:.2f} mV")
     if problems:
         raise BenchError(f"{tag}: not the running state: " + "; ".join(problems))
+    # Output DC is the current each pin drives into its load, positive out of the pin.
     return {"bias_drop_v": drop, "supply_ua": supply * 1e6, "z_drift_mv": worst * 1e3,
-            "tail_vds_min_v": min(vdd - value[f"v({n})"] for n in TAIL_NODES)}
+            "tail_vds_min_v": min(vdd - value[f"v({n})"] for n in TAIL_NODES),
+            **{f"{meter[4:6]}_dc_ua": value[meter] * 1e6 for meter in OUTPUT_METERS}}
 
 
 def say(name, value):

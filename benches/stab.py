@@ -33,7 +33,7 @@ def top(net):
     return "iin" if net == "iin" else f"xdut.{net}"
 
 
-def loop_gain(corner, name, nodes):
+def loop_gain(corner, name, nodes, code=sim.RESET_CODE):
     instance, port = LOOPS[name]
     _, _, nets, _ = sim.instance_nets(sim.ASSEMBLY.read_text(), instance)
     driver, receiver = nets[sim.CCTA_PORTS.index(DRIVER[port])], "brk"
@@ -42,9 +42,9 @@ def loop_gain(corner, name, nodes):
              f"Iprobe 0 {receiver} dc 0 ac 0\n")
     path, _ = sim.variant(corner, f"open_{name}", {(instance, port): "brk"}, inside=probe)
     b = top(receiver)
-    tag = f"loop_{name}"
-    text = f"* pilot_bpf loop {name}\n" + sim.fixture(
-        corner, nodeset=nodes, assembly=path, iac=0) + sim.control(
+    tag = f"loop_{name}_c{code}"
+    text = f"* pilot_bpf loop {name} at code {code}\n" + sim.fixture(
+        corner, code=code, nodeset=nodes, assembly=path, iac=0) + sim.control(
         "ac dec 40 1k 1g",
         f"wrdata {tag}_v.txt v({b}) i(v.xdut.vprobe)",
         "alter @v.xdut.vprobe[acmag] = 0",
@@ -86,9 +86,17 @@ def lags(corner, nodes):
             "lag_u2_mrad": 1e3 * (np.pi / 2 - np.angle(u2 / u1))}
 
 
+# The U3 pair loop is the one loop through a transconductor, so it is also
+# opened at both ends of the code range.
+CODE_SWEEP = ("u3_z", (0, 15))
+
+
 def body(corner):
     nodes = sim.nodeset(corner, sim.RESET_CODE)
     margins = {name: loop_gain(corner, name, nodes) for name in LOOPS}
+    name, codes = CODE_SWEEP
+    for code in codes:
+        margins[f"{name}_c{code}"] = loop_gain(corner, name, sim.nodeset(corner, code), code)
     for name, margin in margins.items():
         sim.say(f"pm_{name}_deg", margin)
     sim.say("pm_deg", min(margins.values()))

@@ -34,7 +34,7 @@ def tone_run(corner, code, idc):
 
 
 def body(corner):
-    code, error, _ = trim.search(corner)
+    code, error = trim.bisect(corner)
     low = tone_run(corner, code, 2e-6)
     high = tone_run(corner, code, 3e-6)
     thd_low = thd_dbc(low)

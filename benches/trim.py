@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import sim  # noqa: E402
 from measure.response import bandpass, floor_db  # noqa: E402
-from measure.search import nearest_code  # noqa: E402
+from measure.search import bisect_code, nearest_code  # noqa: E402
 
 TARGET_HZ = 2.0e6
 
@@ -39,6 +39,15 @@ def search(corner):
     return code, error, results
 
 
+def bisect(corner):
+    """Chosen code and its f0 error from about six codes, for benches that need no sweep."""
+    def f0(code):
+        data, _ = response(corner, code)
+        return bandpass(data["frequency"], data["i(vlbp)"])["f0_hz"]
+    code, error, _ = bisect_code(f0, TARGET_HZ)
+    return code, error
+
+
 def body(corner):
     code, error, results = search(corner)
     figures, data, state = results[code]
@@ -54,6 +63,8 @@ def body(corner):
     sim.say("bp_floor_1hz_db", floor_db(data["frequency"], data["i(vlbp)"], 1.0))
     sim.say("supply_ua", state["supply_ua"])
     sim.say("z_drift_mv", state["z_drift_mv"])
+    for output in ("hp", "bp", "lp"):
+        sim.say(f"{output}_dc_ua", state[f"{output}_dc_ua"])
     for c in range(16):
         sim.say(f"f0_code{c}_mhz", results[c][0]["f0_hz"] / 1e6)
 

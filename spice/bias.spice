@@ -8,18 +8,18 @@
 * in the core runs at the same 0.4 V drain voltage as the cascoded loads.
 
 * ---- beta multiplier, diode side ---------------------------------------------
-XMP1   pa    vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u     ; g_m device, g_m1 R1 = 1.07
-XMPC1  vbp   vcp   pa    vdd   sg13_hv_pmos  w=14u  l=1u
+XMP1   pa    vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u  ng=2  ; g_m device, g_m1 R1 = 1.07
+XMPC1  vbp   vcp   pa    vdd   sg13_hv_pmos  w=14u  l=1u  ng=2
 XMNC1  vbp   vcn   na    vss   sg13_hv_nmos  w=8u   l=1u
 XMN1   na    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- beta multiplier, resistor side ------------------------------------------
 XR1    vdd   ps    vss         rppd          w=1u   l=103.7u b=0  ; sets I_ref = 5 uA
-XMP2A  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u     ; K = 4, own well on ps
-XMP2B  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u
-XMP2C  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u
-XMP2D  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u
-XMPC2  vbn   vcp   pb    vdd   sg13_hv_pmos  w=14u  l=1u
+XMP2A  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2  ; K = 4, own well on ps
+XMP2B  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
+XMP2C  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
+XMP2D  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
+XMPC2  vbn   vcp   pb    vdd   sg13_hv_pmos  w=14u  l=1u  ng=2
 XMNC2  vbn   vcn   nb    vss   sg13_hv_nmos  w=8u   l=1u
 XMN2   nb    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
@@ -28,19 +28,19 @@ XMN2   nb    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 * which keeps that V_DS between 0.37 V and 0.46 V over the corners.
 
 * ---- NMOS cascode bias -------------------------------------------------------
-XMP3   vcn   vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u     ; no cascode, so vcn needs no vcp
+XMP3   vcn   vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u  ng=2  ; no cascode, so vcn needs no vcp
 XMN3   vcn   vcn   xn    vss   sg13_hv_nmos  w=8u   l=1u
 XR3    xn    vss   vss         rhigh         w=1u   l=56u    b=0  ; 80 kOhm, 0.4 V at 5 uA
 
 * ---- PMOS cascode bias -------------------------------------------------------
 XR4    vdd   xp    vss         rhigh         w=1u   l=56u    b=0  ; 80 kOhm, 0.4 V at 5 uA
-XMP4   vcp   vcp   xp    vdd   sg13_hv_pmos  w=14u  l=1u
+XMP4   vcp   vcp   xp    vdd   sg13_hv_pmos  w=14u  l=1u  ng=2
 XMNC4  vcp   vcn   n4    vss   sg13_hv_nmos  w=8u   l=1u
 XMN4   n4    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- iref output -------------------------------------------------------------
-XMP5   p5    vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u
-XMPC5  iref  vcp   p5    vdd   sg13_hv_pmos  w=14u  l=1u
+XMP5   p5    vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u  ng=2
+XMPC5  iref  vcp   p5    vdd   sg13_hv_pmos  w=14u  l=1u  ng=2
 
 * The sense stack conducts only once vbn and vcn are both up, so the kicks
 * hold until the cascode biases run. The kicks are weak, so that they cannot

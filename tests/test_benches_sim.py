@@ -117,8 +117,9 @@ def test_variant_unknown_instance(corner):
 # ---- running-state check -----------------------------------------------------
 
 def write_state(folder, tag, gt=2.3, ps=3.15, supply=370e-6, drift=0.0):
-    names = [f"v({n})" for n in sim.Z_NODES + sim.TAIL_NODES] + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"]
-    values = [1.485, 1.45, 1.485, gt, gt, gt, ps, 3.3, -supply]
+    names = ([f"v({n})" for n in sim.Z_NODES + sim.TAIL_NODES] + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"]
+             + list(sim.OUTPUT_METERS))
+    values = [1.485, 1.45, 1.485, gt, gt, gt, ps, 3.3, -supply, 0.2e-6, -0.1e-6, 1.3e-6]
     (folder / f"{tag}_op.txt").write_text(
         " ".join(["v-sweep"] + names) + "\n" + " ".join(["0"] + [f"{v:g}" for v in values]) + "\n")
     rows = ["time " + " ".join(f"v({n})" for n in sim.Z_NODES)]
@@ -133,6 +134,9 @@ def test_running_state_passes(corner):
     figures = sim.check_state(corner, "ok")
     assert figures["bias_drop_v"] == pytest.approx(0.15)
     assert figures["tail_vds_min_v"] == pytest.approx(1.0)
+    assert figures["hp_dc_ua"] == pytest.approx(0.2)
+    assert figures["bp_dc_ua"] == pytest.approx(-0.1)
+    assert figures["lp_dc_ua"] == pytest.approx(1.3)
 
 
 @pytest.mark.parametrize("kwargs", [

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from measure.errors import MeasureError
-from measure.search import nearest_code
+from measure.search import bisect_code, nearest_code
 
 TARGET = 2.0e6
 
@@ -52,3 +52,38 @@ def test_bad_table(table):
 def test_bad_target(target):
     with pytest.raises(MeasureError):
         nearest_code({6: 2e6}, target)
+
+
+# ---- bisection ---------------------------------------------------------------
+
+def table_measure(table, calls):
+    def measure(code):
+        calls.append(code)
+        return table[code]
+    return measure
+
+
+LINEAR = {code: 1.5e6 + code * 0.08e6 for code in range(16)}
+
+
+@pytest.mark.parametrize("target, expected", [(2.0e6, 6), (2.03e6, 7), (1.3e6, 0), (3.0e6, 15), (1.62e6, 1)])
+def test_bisect_matches_full_sweep(target, expected):
+    calls = []
+    code, error, measured = bisect_code(table_measure(LINEAR, calls), target)
+    assert code == expected == nearest_code(LINEAR, target)[0]
+    assert error == pytest.approx(nearest_code(LINEAR, target)[1])
+    assert len(calls) <= 6
+    assert set(measured) == set(calls)
+
+
+def test_bisect_falling_f0_fails():
+    falling = {code: 3.0e6 - code * 0.08e6 for code in range(16)}
+    with pytest.raises(MeasureError):
+        bisect_code(table_measure(falling, []), 2.0e6)
+
+
+def test_bisect_bad_measure():
+    with pytest.raises(MeasureError):
+        bisect_code(lambda code: math.nan, 2.0e6)
+    with pytest.raises(MeasureError):
+        bisect_code(lambda code: 2e6, 2.0e6, lowest=5, highest=5)

@@ -27,8 +27,8 @@ Vnc    dnc    0      {vdd/2}
 XNC    dnc    vcn    snc    0     sg13_hv_nmos  w=8u   l=1u
 XNU    snc    vbn    0      0     sg13_hv_nmos  w=8u   l=2u
 Vpc    dpc    0      {vdd/2}
-XPC    dpc    vcp    spc    vdd   sg13_hv_pmos  w=14u  l=1u
-XPU    spc    vbp    vdd    vdd   sg13_hv_pmos  w=14u  l=2u
+XPC    dpc    vcp    spc    vdd   sg13_hv_pmos  w=14u  l=1u  ng=2
+XPU    spc    vbp    vdd    vdd   sg13_hv_pmos  w=14u  l=2u  ng=2
 
 * ---- plain units at the ends of their range ----------------------------------
 Vn035  dn035  0      0.35
@@ -36,9 +36,9 @@ XN035  dn035  vbn    0      0     sg13_hv_nmos  w=8u   l=2u
 Vn200  dn200  0      2.0
 XN200  dn200  vbn    0      0     sg13_hv_nmos  w=8u   l=2u
 Vp035  dp035  0      {vdd-0.35}
-XP035  dp035  vbp    vdd    vdd   sg13_hv_pmos  w=14u  l=2u
+XP035  dp035  vbp    vdd    vdd   sg13_hv_pmos  w=14u  l=2u  ng=2
 Vp200  dp200  0      {vdd-2.0}
-XP200  dp200  vbp    vdd    vdd   sg13_hv_pmos  w=14u  l=2u
+XP200  dp200  vbp    vdd    vdd   sg13_hv_pmos  w=14u  l=2u  ng=2
 
 * ---- iref into the DAC diode -------------------------------------------------
 Vshift iref   idio   0
