@@ -3,10 +3,11 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT ?= klayout
 CONFIG  := signoff/pilot_bpf.toml
 BENCHES := trim thd tone stab startup
 
-.PHONY: sim test pytest signoff clean
+.PHONY: sim test pytest gds png signoff signoff-ccta clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: build
@@ -15,16 +16,27 @@ sim: build
 	  grep -E "^$$bench tt:|^row " build/sim_$$bench.log; \
 	done
 
+# ---- drawn ccta --------------------------------------------------------------
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/ccta.py
+
+png: gds
+	$(KLAYOUT) -zz -r layout/png.py
+
 # ---- what CI runs ------------------------------------------------------------
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest tests -q
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+signoff-ccta: gds
+	signoff run signoff/ccta.toml
 
 clean:
 	rm -rf build
