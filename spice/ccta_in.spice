@@ -19,6 +19,10 @@ XRc    vc    x     vss   rppd                w=0.5u l=4u    ; 2.1 kOhm, nulls th
 XMxp   px    vg    vdd   vdd   sg13_hv_pmos  w=32u  l=0.5u  ng=4  ; 45 uA, g_m for the photodiode load
 XMxpc  x     vcp   px    vdd   sg13_hv_pmos  w=126u l=1u    ng=18 ; nine unit cascodes at 45 uA
 XMxnc  x     vcn   nx    vss   sg13_hv_nmos  w=72u  l=1u    ng=9  ; nine unit cascodes at 45 uA
+* XMxn10 makes the X side sink 4.25 uA more than the Z side, so that much of
+* the photocurrent's DC is taken before the loops. The U2 pair then runs near
+* balance for 2 to 3 uA of input DC instead of off balance by I_dc/g_m, and
+* LP carries I_dc - 4.25 uA.
 XMxn1  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn2  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn3  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
@@ -28,6 +32,7 @@ XMxn6  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn7  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn8  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn9  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
+XMxn10 nx    vbn   vss   vss   sg13_hv_nmos  w=6.8u l=2u    ; 4.25 uA pre-cancel of the input DC
 
 * ---- Z copy, regulated cascodes ----------------------------------------------
 XMzp   pz    vg    vdd   vdd   sg13_hv_pmos  w=32u  l=0.5u  ng=4
