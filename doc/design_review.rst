@@ -126,11 +126,11 @@ what the design does about each.
    * - C1
      - Slow MOS at -40 C with bcs passives gives a lower g_m after tuning and
        more HD2 than any locked corner.
-     - Not fixed. A hand run of thd on a configuration with the corner ss,
-       2.97 V, -40 C and bcs passives added gave -39.2 dBc at 3 uA DC and
-       -41.9 dBc at 2 uA, at code 1. The run at ff with wcs passives did not
-       complete.
-     - listed in signoff/pending as unmet.
+     - The first cut gave -39.2 dBc there. The pre-cancel of the input DC in
+       ccta_in (R16) brought it to -46.6 dBc at code 1 (thd on
+       ``benches/crossings.toml`` at ss_cold_bcs, schematic).
+     - thd at the crossings of ``benches/crossings.toml`` (``make
+       crossings``), recorded in ``doc/corners.md``.
    * - C2
      - No testbench switches a code bit, and the level shifters may be unable
        to flip at slow MOS, -40 C, vdd 3.63 V and vdd_d 1.08 V.
@@ -150,3 +150,92 @@ what the design does about each.
      - t_us is the time after which the current stays in the band, or the run
        length when the last sample lies outside.
      - startup.t_us; the pytest case of ``measure.startup`` with that trap.
+
+3 Findings on the changed plan
+==============================
+
+The plan was read again after the first cut, when the integrating capacitor
+moved into ccta, the cold corner was added and the layout, model, register and
+datasheet were planned. The findings of that reading are listed below with the
+fix and the test or run that covers each. Rows that name the model or the
+datasheet stay open until those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R12
+     - serious
+     - A zgain testbench with Z open at DC puts Z at a rail through the copy
+       error times R_Z, and an AC measurement reads the capacitor, so g_m R_Z
+       reads far too low on a good layout.
+     - z and zr are joined and held by a source at the biquad's DC level of
+       Z2. Two operating points 10 mV either side give g_m R_Z as the change of
+       the op1 current over the change of the source current.
+     - zgain.gm_rz at tt, slow and fast in ``signoff/ccta.toml``. The model's
+       extraction is not built yet.
+   * - R13
+     - serious
+     - A configuration of kind analog that lists cells without layout judges
+       every row on the schematic only, so gm_rz can never pass.
+     - ``signoff/ccta.toml`` lists ccta alone, and the zgain deck includes the
+       bias and tune_dac schematics itself.
+     - ``signoff run signoff/ccta.toml``, spec check on the extracted ccta.
+   * - R14
+     - serious
+     - Four corners, the extracted ccta and the planted faults push CI past
+       30 minutes.
+     - thd finds its code by bisection over about six codes. stab sweeps the
+       code only at the pair-input break of U3, the one loop through a pair.
+     - the wall time of ``.ci/run`` on a clean clone, stated in the README.
+   * - R15
+     - serious
+     - The specification asks for LU.b and the wide-metal spacing rules to be
+       measured by a script of the project's own as well, and none is written.
+     - Not fixed. Both rules are in the kit's KLayout deck that signoff's drc
+       check runs on the drawn ccta, and the project writes no copy of a check
+       that its sign-off makes. The README states this.
+     - drc of ``signoff/ccta.toml`` on the drawn ccta.
+   * - R16
+     - minor
+     - The cold-corner HD2 fix was unnamed, and scaling every tail costs 35 to
+       49 uA. Slow MOS at -40 C with bcs passives also missed.
+     - ccta_in sinks 4.25 uA more on its X side than on its Z side, which
+       takes most of the input DC off the U2 pair for 8 uW
+       (``doc/notes/thd-cold-precancel.md``).
+     - thd.thd_dbc at every corner, and thd at the ss, 2.97 V, -40 C, bcs
+       crossing (``doc/corners.md``).
+   * - R17
+     - minor
+     - thd at 2 uA of DC alone could judge a fix where the miss is not.
+     - thd runs 2 uA and 3 uA of DC and prints the worse as thd_dbc.
+     - thd.thd_dbc at every corner.
+   * - R18
+     - minor
+     - A model copy with a single lag pole cannot follow the net lead measured
+       at slow.
+     - The model fits the copy's phase with a pole and a zero.
+     - Not built yet, listed in ``signoff/pending`` with the model rows.
+   * - R19
+     - minor
+     - A signed floor error could meet its lone maximum only by being negative.
+     - floor_err_db is the magnitude of the worse error.
+     - Not built yet, listed in ``signoff/pending`` with the model rows.
+   * - R20
+     - minor
+     - signoff marks a figure schematic while any of its cells is, so the
+       figures of the biquad never show the extracted U1 and U2.
+     - The README table names the cells that each figure ran extracted. The
+       datasheet's source column follows when the datasheet is written.
+     - the README results table.
+   * - R21
+     - minor
+     - A lead resistor sized for C1 and C2 apart cannot sit in one shared cell.
+     - None is fitted. A lead resistor would sit inside ccta, the same for U1
+       and U2.
+     - trim.q at every corner.
