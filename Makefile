@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 CONFIG  := signoff/pilot_bpf.toml
 BENCHES := trim thd tone stab startup
 
-.PHONY: sim test pytest gds png signoff signoff-ccta clean
+.PHONY: sim test pytest gds png signoff clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: build
@@ -31,12 +31,10 @@ pytest:
 	$(PYTHON) -m pytest tests -q
 
 signoff: gds
+	signoff run signoff/ccta.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-
-signoff-ccta: gds
-	signoff run signoff/ccta.toml
 
 clean:
 	rm -rf build

@@ -33,15 +33,14 @@ Xbias    vdd 0 vref vbn vcn vbp vcp iref                                bias
 Xdac     vdd 0 vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3  tune_dac
 Vtail    itail    itail2   0
 
-* ---- tail diodes of U1 and U3 ------------------------------------------------
-XMtail1  itail1   itail1   vdd      vdd   sg13_hv_pmos  w=8u   l=2u
+* ---- tail diode of U3 -------------------------------------------------------
 XMtail3  itail3   itail3   vdd      vdd   sg13_hv_pmos  w=8u   l=2u
 
 * ==============================================================================
 * Device under test, wired as U2
 * ==============================================================================
 Xdut     vdd 0 vref x x z z op1 op2 0 itail vref vbn vcn vbp vcp
-+        bpo bpg bno bng                                                 ccta
++        bp bp bn bn                                                     ccta
 
 * ---- Z held at the DC level --------------------------------------------------
 Ez       zref     0        vref     0     1
@@ -59,15 +58,23 @@ Rload    op2      load     1k
 Cload    op2      load     0.5p
 Vload    load     0        1.5
 
-* Each cascode gate follows its booster output with gain 1, which is a plain
-* join at DC since the gate draws no current. Gain 0 with the hold source at
-* the booster's DC output leaves a plain cascode at the same bias.
+* A second copy on the U1 tail records R_Z of the plain cascodes. Its cascode
+* gates are held at the booster outputs of the first copy, so both run at
+* the same bias and only the boosters' loop gain is missing.
 
-* ---- booster joins -----------------------------------------------------------
-Ebpg     bpg      bphold   bpo      0     1
-Vbphold  bphold   0        0
-Ebng     bng      bnhold   bno      0     1
-Vbnhold  bnhold   0        0
+* ==============================================================================
+* Plain-cascode copy
+* ==============================================================================
+Xplain   vdd 0 vref xp xp zp zp op1p op2p 0 itailp vref vbn vcn vbp vcp
++        bpfree bphold bnfree bnhold                                     ccta
+Vtailp   itailp   itail1   0
+Vbphold  bphold   0        {vdd - 1.2}
+Vbnhold  bnhold   0        1.2
+Vzp      zp       zref     0
+Vop1p    op1p     op1ref   0
+Rloadp   op2p     loadp    1k
+Cloadp   op2p     loadp    0.5p
+Vloadp   loadp    0        1.5
 
 .control
 set num_threads=1
@@ -116,12 +123,6 @@ foreach code 0 6 15
   let level = vddd*floor($code/8)
   alter vcode3 dc = $&level
 
-  * ---- boosters joined -------------------------------------------------------
-  alter ebpg gain = 1
-  alter vbphold dc = 0
-  alter ebng gain = 1
-  alter vbnhold dc = 0
-
   * The extracted cell keeps no device names, so g_m at vref comes from two
   * points of the deck itself. It places Z at vref - I_dc/g_m, the level at
   * which the LP loop holds Z2 with 2 uA of input DC.
@@ -143,11 +144,13 @@ foreach code 0 6 15
   * ---- steps about the DC level ----------------------------------------------
   let offset = -i_dc/gm_vref + step
   alter vz dc = $&offset
+  alter vzp dc = $&offset
   op
   let op1_high = i(vop1)
   let z_high = i(vz)
   let offset = -i_dc/gm_vref - step
   alter vz dc = $&offset
+  alter vzp dc = $&offset
   op
   let op1_low = i(vop1)
   let z_low = i(vz)
@@ -159,23 +162,24 @@ foreach code 0 6 15
   * ---- boosters disabled -----------------------------------------------------
   let offset = -i_dc/gm_vref
   alter vz dc = $&offset
+  alter vzp dc = $&offset
   op
-  let hold_p = v(bpo)
-  let hold_n = v(bno)
-  alter ebpg gain = 0
+  let hold_p = v(bp)
+  let hold_n = v(bn)
   alter vbphold dc = $&hold_p
-  alter ebng gain = 0
   alter vbnhold dc = $&hold_n
   let offset = -i_dc/gm_vref + step
   alter vz dc = $&offset
+  alter vzp dc = $&offset
   op
-  let op1_high = i(vop1)
-  let z_high = i(vz)
+  let op1_high = i(vop1p)
+  let z_high = i(vzp)
   let offset = -i_dc/gm_vref - step
   alter vz dc = $&offset
+  alter vzp dc = $&offset
   op
-  let op1_low = i(vop1)
-  let z_low = i(vz)
+  let op1_low = i(vop1p)
+  let z_low = i(vzp)
   let rz_plain = 2*step/(z_low - z_high)
   let gain_plain = (op1_high - op1_low)/(z_low - z_high)
 
