@@ -8,14 +8,17 @@ main figure is a BP floor at least 60 dB below the peak at 100 Hz. The floor of
 such a biquad is G_p2/g_m2, set by the output conductance of the second
 integrator's Z node (section 3.2 of "Study of Practical Problems in Two-Loop
 CCTA Based Biquad: Finite Attenuations in Stop Bands"). Every Z node here is a
-regulated-cascode node, whose R_Z was 17.7 GOhm at 10 uA in a block run of the first cut.
+regulated-cascode node. The integrating CCTA is drawn with its capacitor, and
+its extracted netlist gives R_Z of 10 to 12 GOhm and g_m R_Z of at least
+3.4e5 over the codes and corners (zgain, section 4), where 1000 meets the
+60 dB floor.
 
 ## 1 Block diagram
 
 ```
  photodiode --> iin = X3 --[U3 ccta_in]-- Z3 <-- on1 of U3
-                            op1 --> X1 --[U1 ccta]-- Z1 -- cint
-                            op2 --> hp    op1 --> X2 --[U2 ccta]-- Z2 -- cint
+                            op1 --> X1 --[U1 ccta]-- Z1 -- C1 (in ccta)
+                            op2 --> hp    op1 --> X2 --[U2 ccta]-- Z2 -- C2 (in ccta)
                                           op2 --> bp    op1 --> X3
                                           on1 --> X3    op2 --> lp
                                                         on1 --> vss (spare)
@@ -29,6 +32,11 @@ a PMOS differential pair with cascoded outputs op1, op2 and on1. The pole
 frequency is g_m/(2 pi C) and is tuned by the tail current
 I_u (N0 + code), with N0 = 9 and I_u = 0.987 uA. The reset code is 6.
 
+The X side of ccta_in sinks 4.25 uA more than its Z side, so that much of the
+photocurrent's DC is taken before the loops. The LP loop then holds only
+I_dc - 4.25 uA on the pair of U2, which keeps its HD2 low at the corners with
+the fewest tail units (doc/notes/thd-cold-precancel.md).
+
 ## 2 Ports
 
 The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
@@ -39,7 +47,7 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 | vdd_d | supply | 1.2 V | input side of the code level shifters; with vdd_d off the code reads 0 |
 | iin | current in | node at 0.45 vdd | photocurrent into X of U3, 0 uA to 3 uA DC |
 | hp, bp | current out | into the next stage | around zero DC |
-| lp | current out | into the next stage | carries the DC of the input |
+| lp | current out | into the next stage | carries 4.25 uA less the DC of the input |
 | code0..code3 | in | 1.2 V CMOS | tuning code, code0 the LSB |
 
 ## 3 Results
