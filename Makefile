@@ -7,7 +7,14 @@ KLAYOUT ?= klayout
 CONFIG  := signoff/pilot_bpf.toml
 BENCHES := trim thd tone stab startup
 
-.PHONY: sim test pytest gds png signoff signoff-ccta clean
+# ---- records outside CI ------------------------------------------------------
+CROSSINGS := benches/crossings.toml
+CORNERS   := ss_cold_bcs ff_hot_low ff_hot_wcs sf_cold sf_hot fs_cold fs_hot tt_wcs tt_bcs
+SHORTEST  := trim thd stab startup
+SAMPLES   := 30
+JOBS      ?= 4
+
+.PHONY: sim test pytest gds png signoff signoff-ccta crossings mismatch clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: build
@@ -37,6 +44,37 @@ signoff: gds
 
 signoff-ccta: gds
 	signoff run signoff/ccta.toml
+
+# ---- corner crossings and mismatch -------------------------------------------
+# Each run empties its output folder, so the folder is copied beside the log
+# before the next corner. A miss or a crashed run fails the target once every
+# run has ended. JOBS bounds the mismatch samples run side by side, because
+# signoff would otherwise take every core.
+crossings: gds
+	@mkdir -p build/crossings
+	@failed=0; \
+	for bench in $(SHORTEST); do \
+	  for corner in $(CORNERS); do \
+	    stem=build/crossings/$${bench}_$$corner; start=$$(date +%s); \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $$stem.log 2>&1 || failed=1; \
+	    echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
+	    rm -rf $$stem.run; cp -r build/signoff/crossings.sim.$$bench $$stem.run; \
+	    grep -E "^$$bench |^row |wall" $$stem.log; \
+	  done; \
+	done; \
+	exit $$failed
+
+mismatch: gds
+	@mkdir -p build/mismatch
+	@failed=0; \
+	for bench in trim thd; do \
+	  stem=build/mismatch/$$bench; start=$$(date +%s); \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples $(SAMPLES) -j $(JOBS) > $$stem.log 2>&1 || failed=1; \
+	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
+	  rm -rf $$stem.run; cp -r build/signoff/pilot_bpf.sim.$$bench $$stem.run; \
+	  grep -E "^$$bench |^row |wall" $$stem.log; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

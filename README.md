@@ -115,6 +115,11 @@ make sim    # the whole biquad at typical, printing the figures above
 make test   # what CI runs: pytest, then signoff run on signoff/pilot_bpf.toml
 ```
 
+Two longer records are kept outside CI. `make crossings` runs trim, thd, stab
+and startup at the nine crossing corners of benches/crossings.toml, and
+`make mismatch` runs trim and thd over 30 mismatch samples at tt. Both write
+their logs under build/, and their results are in doc/corners.md.
+
 The project needs `signoff`, the sign-off command of this machine, as well as
 ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
@@ -133,4 +138,4 @@ prints.
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
-| doc/ | design review table and notes on the design failures met |
+| doc/ | design review table, corner and mismatch record, and notes on the design failures met |
