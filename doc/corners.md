@@ -109,7 +109,9 @@ The spread over 30 mismatch samples at tt is given below. It comes from
 same command for thd, as `make mismatch` repeats them, with the fixed seeds of
 signoff (samples 1 to 30). Sigma is the sample standard deviation. The same
 commands also make one run at tt without mismatch, which is given in the last
-column.
+column. Least, greatest and sigma agree with the summary line that signoff
+prints, and the mean is taken from the log of each sample
+(build/mismatch/BENCH.run/spec/BENCH/tt_sample_N/command.log).
 
 | Figure | Mean | Sigma | Least | Greatest | No mismatch |
 |---|---|---|---|---|---|
@@ -148,8 +150,8 @@ therefore lies in the bias start-up on the slow ramp, and code0 is only the node
 that ngspice names. No figure exists for this crossing, and a run that cannot
 finish counts as a failure.
 
-The Q row carries no samples in the locked configuration, so the mismatch run is
-not judged against it by signoff. Two of the 30 samples are still below the
+The Q row carries no samples in the locked configuration, so signoff judges only
+the run without mismatch, and `make mismatch` succeeds even where samples miss. Two of the 30 samples are still below the
 specification's 0.9, and the mean less three sigma is 0.84. The trim logs give
 no direct cause. The two samples have f0 errors of +1.34 % and +0.96 % and BP
 floors of -85.2 dB and -85.3 dB, which are not extreme. Q falls as the HP output
