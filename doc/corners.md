@@ -145,14 +145,15 @@ with "Timestep too small" and "trouble with node code0", so the zero-state case
 was never reached. The 1 us ramp had settled in 0.89 us before that. A rerun of
 the first setting outside signoff, with more nodes saved, shows the code pins and
 the bit-0 latch of tune_dac steady at the stall, while the bias is just leaving
-its zero state (vcn rising from 0.1 V to 0.5 V and iref near 5 nA). The stall
-therefore lies in the bias start-up on the slow ramp, and code0 is only the node
-that ngspice names. No figure exists for this crossing, and a run that cannot
+its zero state (vcn rising from 0.1 V to 0.5 V and iref near 5 nA). This points
+to the bias start-up on the slow ramp, with code0 only the node that ngspice
+names, but the cause is not shown. No figure exists for this crossing, and a run that cannot
 finish counts as a failure.
 
 The Q row carries no samples in the locked configuration, so signoff judges only
-the run without mismatch, and `make mismatch` succeeds even where samples miss. Two of the 30 samples are still below the
-specification's 0.9, and the mean less three sigma is 0.84. The trim logs give
+the run without mismatch, and `make mismatch` succeeds even where samples miss.
+Two of the 30 samples are still below the specification's 0.9, and the mean less
+three sigma is 0.84. The trim logs give
 no direct cause. The two samples have f0 errors of +1.34 % and +0.96 % and BP
 floors of -85.2 dB and -85.3 dB, which are not extreme. Q falls as the HP output
 DC grows (a correlation of -0.5 with its magnitude over the 30 samples), and the
