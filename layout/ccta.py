@@ -32,19 +32,19 @@ XMbna       n    bno    sfn    vss     0.6   4
 XMbpf       n    vdd    pz     sfp     20    1
 XMbps       n    sfp    vbn    vss     4     2
 XMbpl       n    bpo    vbn    vss     4     2
-XMn1        n    n1     d1     vss     7     1.4
+XMn1        n    n1     d1     vss     5     1
 XMn1c       n    d1     vcn    n1      8     1
-XMn2        n    n2     d2     vss     7     1.4
+XMn2        n    n2     d2     vss     5     1
 XMn2c       n    d2     vcn    n2      8     1
-XMk11       n    k11    d1     vss     7     1.4
+XMk11       n    k11    d1     vss     5     1
 XMk11c      n    op1    vcn    k11     8     1
-XMk12       n    k12    d1     vss     7     1.4
+XMk12       n    k12    d1     vss     5     1
 XMk12c      n    op2    vcn    k12     8     1
-XMk13       n    k13    d1     vss     7     1.4
+XMk13       n    k13    d1     vss     5     1
 XMk13c      n    pt1    vcn    k13     8     1
-XMk21       n    k21    d2     vss     7     1.4
+XMk21       n    k21    d2     vss     5     1
 XMk21c      n    on1    vcn    k21     8     1
-XMk22       n    k22    d2     vss     7     1.4
+XMk22       n    k22    d2     vss     5     1
 XMk22c      n    pt2    vcn    k22     8     1
 XMel1       p    ead    ead    vdd     4     1
 XMel2       p    vg     ead    vdd     4     1
@@ -60,15 +60,15 @@ XMtd        p    itail  itail  vdd     8     2
 XMt         p    gt     itail  vdd     8     2
 XMg1        p    d1     zr     gt      4.4   1
 XMg2        p    d2     vref   gt      4.4   1
-XMp1        p    p1     pt1    vdd     11.2  1.4
+XMp1        p    p1     pt1    vdd     8     1
 XMp1c       p    pt1    vcp    p1      14    1
-XMs31       p    s31    pt1    vdd     11.2  1.4
+XMs31       p    s31    pt1    vdd     8     1
 XMs31c      p    on1    vcp    s31     14    1
-XMp2        p    p2     pt2    vdd     11.2  1.4
+XMp2        p    p2     pt2    vdd     8     1
 XMp2c       p    pt2    vcp    p2      14    1
-XMs11       p    s11    pt2    vdd     11.2  1.4
+XMs11       p    s11    pt2    vdd     8     1
 XMs11c      p    op1    vcp    s11     14    1
-XMs12       p    s12    pt2    vdd     11.2  1.4
+XMs12       p    s12    pt2    vdd     8     1
 XMs12c      p    op2    vcp    s12     14    1
 """
 DEVICES = {f[0]: (f[1], f[2], f[3], f[4], float(f[5]), float(f[6]))
@@ -104,9 +104,9 @@ def dummy(width, length=1):
 
 ROWS = [
     # NMOS mirrors of d1 and d2, error pair
-    ("n", [("vss", [dummy(3.5, 1.4)]
-            + mirrored(["XMk11", "XMk21", "XMn1", "XMk12", "XMn2", "XMk13", "XMk22"], 3.5)
-            + [dummy(3.5, 1.4), ("XMe1", 1, 4), ("XMe2", 1, 4), ("XMbna", 1, 0.6)])]),
+    ("n", [("vss", [dummy(2.5)]
+            + mirrored(["XMk11", "XMk21", "XMn1", "XMk12", "XMn2", "XMk13", "XMk22"], 2.5)
+            + [dummy(2.5), ("XMe1", 1, 4), ("XMe2", 1, 4), ("XMbna", 1, 0.6)])]),
     # mirror cascodes, X and Z sinks interleaved
     ("n", [("vss", [(name, 2, 4) for name in
                     ["XMk11c", "XMk21c", "XMn1c", "XMk12c", "XMn2c", "XMk13c", "XMk22c",
@@ -115,9 +115,9 @@ ROWS = [
     ("n", [("vss", [("XMxnc", 4, 4), ("XMznc", 2, 4), ("XMet", 1, 4), ("XMbps", 1, 4),
                     ("XMbpl", 1, 4), ("XMbpf", 5, 4), ("XRc", 0, 0)])]),
     # PMOS mirrors of pt1 and pt2, error loads, NMOS booster
-    ("p", [("vdd", [dummy(5.6, 1.4)]
-            + mirrored(["XMp1", "XMs11", "XMp2", "XMs31", "XMs12"], 5.6)
-            + [dummy(5.6, 1.4), ("XMel1", 1, 4), ("XMel2", 1, 4), ("XMbns", 2, 3.5),
+    ("p", [("vdd", [dummy(4)]
+            + mirrored(["XMp1", "XMs11", "XMp2", "XMs31", "XMs12"], 4)
+            + [dummy(4), ("XMel1", 1, 4), ("XMel2", 1, 4), ("XMbns", 2, 3.5),
                ("XMbnl", 2, 3.5), ("XMbpa", 1, 1.2)])]),
     # mirror cascodes, X and Z sources interleaved, tail
     ("p", [("vdd", [(name, 4, 3.5) for name in ["XMp1c", "XMs11c", "XMp2c", "XMs31c", "XMs12c"]]

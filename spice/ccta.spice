@@ -59,31 +59,31 @@ XMg2   d2    vref  gt    gt    sg13_hv_pmos  w=4.4u l=1u
 * drain voltage as its diode.
 
 * ---- NMOS mirrors ------------------------------------------------------------
-XMn1   n1    d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u  ; area for the op1 to op2 match of the LP gain
+XMn1   n1    d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMn1c  d1    vcn   n1    vss   sg13_hv_nmos  w=8u   l=1u
-XMn2   n2    d2    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
+XMn2   n2    d2    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMn2c  d2    vcn   n2    vss   sg13_hv_nmos  w=8u   l=1u
-XMk11  k11   d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
+XMk11  k11   d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMk11c op1   vcn   k11   vss   sg13_hv_nmos  w=8u   l=1u
-XMk12  k12   d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
+XMk12  k12   d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMk12c op2   vcn   k12   vss   sg13_hv_nmos  w=8u   l=1u
-XMk13  k13   d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
+XMk13  k13   d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMk13c pt1   vcn   k13   vss   sg13_hv_nmos  w=8u   l=1u
-XMk21  k21   d2    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
+XMk21  k21   d2    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMk21c on1   vcn   k21   vss   sg13_hv_nmos  w=8u   l=1u
-XMk22  k22   d2    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
+XMk22  k22   d2    vss   vss   sg13_hv_nmos  w=5u   l=1u
 XMk22c pt2   vcn   k22   vss   sg13_hv_nmos  w=8u   l=1u
 
 * ---- PMOS mirrors ------------------------------------------------------------
-XMp1   p1    pt1   vdd   vdd   sg13_hv_pmos  w=11.2u l=1.4u
+XMp1   p1    pt1   vdd   vdd   sg13_hv_pmos  w=8u   l=1u
 XMp1c  pt1   vcp   p1    vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMs31  s31   pt1   vdd   vdd   sg13_hv_pmos  w=11.2u l=1.4u
+XMs31  s31   pt1   vdd   vdd   sg13_hv_pmos  w=8u   l=1u
 XMs31c on1   vcp   s31   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMp2   p2    pt2   vdd   vdd   sg13_hv_pmos  w=11.2u l=1.4u
+XMp2   p2    pt2   vdd   vdd   sg13_hv_pmos  w=8u   l=1u
 XMp2c  pt2   vcp   p2    vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMs11  s11   pt2   vdd   vdd   sg13_hv_pmos  w=11.2u l=1.4u
+XMs11  s11   pt2   vdd   vdd   sg13_hv_pmos  w=8u   l=1u
 XMs11c op1   vcp   s11   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMs12  s12   pt2   vdd   vdd   sg13_hv_pmos  w=11.2u l=1.4u
+XMs12  s12   pt2   vdd   vdd   sg13_hv_pmos  w=8u   l=1u
 XMs12c op2   vcp   s12   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
 
 * ---- integrating capacitor -------------------------------------------------

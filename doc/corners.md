@@ -63,7 +63,7 @@ is the one chosen by trim, and thd chose the same code at every crossing.
 | sf_hot | 5 | -1.31 % | 0.969 | -85.9 dB | -56.2 dBc | +0.41 dB | 58.6 deg | 1.3 us |
 | fs_cold | 6 | +1.96 % | 0.955 | -86.1 dB | -52.0 dBc | +0.32 dB | 56.7 deg | 2.1 us |
 | fs_hot | 5 | -0.61 % | 0.949 | -85.8 dB | -54.6 dBc | +0.34 dB | 57.3 deg | 1.3 us |
-| tt_wcs | 11 | -1.34 % | 0.950 | -85.9 dB | -52.7 dBc | +0.24 dB | 60.7 deg | failed |
+| tt_wcs | 11 | -1.34 % | 0.950 | -85.9 dB | -52.7 dBc | +0.24 dB | 60.7 deg | 1.6 us (rerun) |
 | tt_bcs | 1 | +1.21 % | 0.976 | -86.1 dB | -46.2 dBc | +0.52 dB | 54.4 deg | 1.6 us |
 
 The least phase margin is that of the X loop of U1 at every crossing. Note that
@@ -84,7 +84,7 @@ bias was already inside its band at the end of the ramp.
 | sf_hot | 2.055 MHz | -56.2 dBc | -58.7 dBc | 6.28 uA | 0.86 us | 0 us | 1.31 us |
 | fs_cold | 2.039 MHz | -52.0 dBc | -56.7 dBc | 3.95 uA | 0.81 us | 0 us | 2.10 us |
 | fs_hot | 2.071 MHz | -54.6 dBc | -59.2 dBc | 6.49 uA | 0.83 us | 0 us | 1.26 us |
-| tt_wcs | 1.668 MHz | -53.3 dBc | -52.7 dBc | 4.28 uA | 0.89 us | failed | not run |
+| tt_wcs | 1.668 MHz | -53.3 dBc | -52.7 dBc | 4.28 uA | 0.89 us | 0 us (rerun) | 1.56 us (rerun) |
 | tt_bcs | 2.582 MHz | -46.2 dBc | -51.3 dBc | 5.90 uA | 0.74 us | 0 us | 1.55 us |
 
 At ff_hot_low the search ends on code 0, the lowest code, with -3.27 %. This is
@@ -132,7 +132,7 @@ most -85.5 dB, so the stretch row of -70 dB is met as well. The narrowest margin
 are the f0 error at ff_hot_low (-3.27 %), the BP THD at ff_hot_low (-44.6 dBc)
 and the phase margin at ss_cold_bcs (54.2 deg).
 
-Two results miss.
+Two results missed in these runs. The start-up testbench then gained a fifth setting with a 50 ns largest step, and a rerun of startup at tt_wcs on revision 47f003f gave 1.56 us (the rerun figures are marked in the tables).
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
