@@ -52,41 +52,36 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 
 ## 3 Results
 
-The table below gives the figures of the transistor schematic, with estimated
-wire loads, at the three locked corners. Every figure comes from one run of
-`signoff run signoff/pilot_bpf.toml` on this revision (the run that CI repeats),
-from the testbench named in the last column. No layout has been drawn, so no
-figure is from an extracted netlist. The corners are tt (3.3 V, 27 C), slow
-(ss, 2.97 V, -40 C, wcs passives) and fast (ff, 3.63 V, 105 C, bcs passives).
+The table below gives the least and greatest figure of each row over the four
+locked corners (tt, slow, fast and cold), from one clean-clone run of .ci/run on
+revision 47f003f, whose circuit is the one on main. U1 and U2 ran on the
+extracted netlist of the drawn ccta. ccta_in, bias and tune_dac ran on their
+schematics with estimated wire loads.
 
-| Figure | Limit | tt | slow | fast | Testbench |
-|---|---|---|---|---|---|
-| Code chosen by the search | | 6 | 12 | 0 | trim |
-| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -86.1 dB | -85.8 dB | -85.9 dB | trim |
-| BP floor at 1 Hz (G_p2/g_m2) | reported | -114.7 dB | -115.2 dB | -112.3 dB | trim |
-| f0 error after tuning | +/- 4% | +1.04% | -1.21% | -1.44% | trim |
-| f0 at the reset code, untrimmed | reported | 2.021 MHz | 1.616 MHz | 2.648 MHz | trim |
-| Q from the BP -3 dB points | 0.9 to 1.1 | 0.961 | 0.936 | 0.977 | trim |
-| BP THD, 2 uA peak, worse of 2 uA and 3 uA DC | at most -40 dBc | -45.1 dBc | -44.9 dBc | -43.8 dBc | thd |
-| 2 MHz tone to BP after tuning | +/- 1 dB | +0.27 dB | +0.12 dB | +0.45 dB | thd |
-| 2 MHz tone to BP at the reset code | +/- 1 dB, tt only | +0.27 dB | | | tone |
-| Supply power, both supplies | at most 1.5 mW, tt only | 1.338 mW | | | tone |
-| Least loop phase margin (10 loops) | at least 45 deg | 63.3 deg | 66.3 deg | 58.6 deg | stab |
-| Bias settling after start-up (worst of three starts) | at most 20 us | 1.4 us | 6.2 us | 1.1 us | startup |
-| LP DC gain, mean +/- 3 sigma of 30 mismatch samples | +/- 0.5 dB, tt only | -0.39 dB to +0.37 dB | | | lp |
+| Figure | Limit | Least | Greatest | Worst corner |
+|---|---|---|---|---|
+| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -86.7 dB | -85.9 dB | tt |
+| f0 error after tuning | +/- 4% | -1.95% | +3.33% | fast |
+| f0 at the reset code, untrimmed | reported | 1.650 MHz | 2.646 MHz | |
+| Q | 0.9 to 1.1 | 0.939 | 1.037 | slow |
+| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -53.8 dBc | -46.2 dBc | fast |
+| Tone gain after tuning | +/- 1 dB | +0.22 dB | +0.66 dB | cold |
+| Tone gain at the reset code, tt | +/- 1 dB | +0.37 dB | | tt |
+| Supply power, tt | at most 1.5 mW | 1.338 mW | | tt |
+| Least loop phase margin | at least 45 deg | 54.1 deg | 60.2 deg | fast |
+| Start-up settling | at most 20 us | 1.1 us | 5.5 us | slow |
+| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.53 dB | +0.48 dB | missed, listed in signoff/pending |
+| g_m R_Z of the extracted ccta (zgain) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
 
-Every row of the specification that has a testbench is met at every corner
-on the schematic. The slowest start is the zero-state case at the slow corner
-(doc/notes/bias-startup-cold.md). The THD at 2 uA DC alone is -47.2 dBc,
--46.7 dBc and -46.2 dBc at tt, slow and fast. The rows of the model and of the
-tuning register are not built yet and stand in signoff/pending.
+The LP gain spread is the one row that misses (doc/notes/ccta-lp-gain-mismatch.md).
+At tt with 2 uA of input DC, trim gave output DC currents of -0.06 uA (hp),
+-0.06 uA (bp) and +1.90 uA (lp, against 2.25 uA from the pre-cancel). The
+crossings and the mismatch record are in doc/corners.md.
 
-The tuning range at tt runs from 1.489 MHz at code 0 to 2.661 MHz at code 15
-(trim), a ratio of 1.79 for N0 = 9, which gives a tuning exponent a of 0.59 for
-g_m against the tail current. The slow corner needs code 12 and the fast corner
-code 0, so the fast corner sits at the end of the range. The main responses at
-tt are shown in doc/plots/response_tt.png, drawn by doc/plots/response.py from
-the AC table of that run.
+The project's own script for LU.b and the wide-metal spacing rules is not
+written. Both rules are in the kit's KLayout deck that the drc check of
+signoff/ccta.toml runs on the drawn ccta, and the project writes no copy of a
+check that its sign-off makes.
 
 ## 4 First-cut measurements
 
@@ -131,8 +126,8 @@ their logs under build/, and their results are in doc/corners.md.
 The project needs `signoff`, the sign-off command of this machine, as well as
 ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
-runs five testbenches one after another; its time was not measured. `make test`
-took 12 to 14 minutes on eight cores in the CI runs on a clean clone. The last line of
+runs five testbenches one after another in 14 minutes. `make test`
+took 22 to 24 minutes on eight cores in the clean-clone CI runs of this work. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.
