@@ -71,7 +71,7 @@ schematics with estimated wire loads.
 | Least loop phase margin | at least 45 deg | 54.1 deg | 60.2 deg | fast |
 | Start-up settling | at most 20 us | 1.1 us | 5.5 us | slow |
 | LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.53 dB | +0.48 dB | missed, listed in signoff/pending |
-| g_m R_Z of the extracted ccta (zgain) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
+| g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
 
 The LP gain spread is the one row that misses (doc/notes/ccta-lp-gain-mismatch.md).
 At tt with 2 uA of input DC, trim gave output DC currents of -0.06 uA (hp),
@@ -115,7 +115,7 @@ Two commands rebuild everything on a fresh machine:
 
 ```
 make sim    # the whole biquad at typical, printing the figures above
-make test   # what CI runs: pytest, then signoff run on signoff/pilot_bpf.toml
+make test   # what CI runs: pytest, the GDS, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
 ```
 
 Two longer records are kept outside CI. `make crossings` runs trim, thd, stab
