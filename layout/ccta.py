@@ -32,19 +32,19 @@ XMbna       n    bno    sfn    vss     0.6   4
 XMbpf       n    vdd    pz     sfp     20    1
 XMbps       n    sfp    vbn    vss     4     2
 XMbpl       n    bpo    vbn    vss     4     2
-XMn1        n    n1     d1     vss     5     1
+XMn1        n    n1     d1     vss     7     1.4
 XMn1c       n    d1     vcn    n1      8     1
-XMn2        n    n2     d2     vss     5     1
+XMn2        n    n2     d2     vss     7     1.4
 XMn2c       n    d2     vcn    n2      8     1
-XMk11       n    k11    d1     vss     5     1
+XMk11       n    k11    d1     vss     7     1.4
 XMk11c      n    op1    vcn    k11     8     1
-XMk12       n    k12    d1     vss     5     1
+XMk12       n    k12    d1     vss     7     1.4
 XMk12c      n    op2    vcn    k12     8     1
-XMk13       n    k13    d1     vss     5     1
+XMk13       n    k13    d1     vss     7     1.4
 XMk13c      n    pt1    vcn    k13     8     1
-XMk21       n    k21    d2     vss     5     1
+XMk21       n    k21    d2     vss     7     1.4
 XMk21c      n    on1    vcn    k21     8     1
-XMk22       n    k22    d2     vss     5     1
+XMk22       n    k22    d2     vss     7     1.4
 XMk22c      n    pt2    vcn    k22     8     1
 XMel1       p    ead    ead    vdd     4     1
 XMel2       p    vg     ead    vdd     4     1
@@ -104,9 +104,9 @@ def dummy(width, length=1):
 
 ROWS = [
     # NMOS mirrors of d1 and d2, error pair
-    ("n", [("vss", [dummy(2.5)]
-            + mirrored(["XMk11", "XMk21", "XMn1", "XMk12", "XMn2", "XMk13", "XMk22"], 2.5)
-            + [dummy(2.5), ("XMe1", 1, 4), ("XMe2", 1, 4), ("XMbna", 1, 0.6)])]),
+    ("n", [("vss", [dummy(3.5, 1.4)]
+            + mirrored(["XMk11", "XMk21", "XMn1", "XMk12", "XMn2", "XMk13", "XMk22"], 3.5)
+            + [dummy(3.5, 1.4), ("XMe1", 1, 4), ("XMe2", 1, 4), ("XMbna", 1, 0.6)])]),
     # mirror cascodes, X and Z sinks interleaved
     ("n", [("vss", [(name, 2, 4) for name in
                     ["XMk11c", "XMk21c", "XMn1c", "XMk12c", "XMn2c", "XMk13c", "XMk22c",

@@ -59,19 +59,21 @@ XMg2   d2    vref  gt    gt    sg13_hv_pmos  w=4.4u l=1u
 * drain voltage as its diode.
 
 * ---- NMOS mirrors ------------------------------------------------------------
-XMn1   n1    d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
+* 7u/1.4u, twice the area of 5u/1u at the same W/L: XMk11 against XMk12 sets
+* the LP DC gain, and 5u/1u gave 0.17 dB of sigma over 30 samples.
+XMn1   n1    d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMn1c  d1    vcn   n1    vss   sg13_hv_nmos  w=8u   l=1u
-XMn2   n2    d2    vss   vss   sg13_hv_nmos  w=5u   l=1u
+XMn2   n2    d2    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMn2c  d2    vcn   n2    vss   sg13_hv_nmos  w=8u   l=1u
-XMk11  k11   d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
+XMk11  k11   d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMk11c op1   vcn   k11   vss   sg13_hv_nmos  w=8u   l=1u
-XMk12  k12   d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
+XMk12  k12   d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMk12c op2   vcn   k12   vss   sg13_hv_nmos  w=8u   l=1u
-XMk13  k13   d1    vss   vss   sg13_hv_nmos  w=5u   l=1u
+XMk13  k13   d1    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMk13c pt1   vcn   k13   vss   sg13_hv_nmos  w=8u   l=1u
-XMk21  k21   d2    vss   vss   sg13_hv_nmos  w=5u   l=1u
+XMk21  k21   d2    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMk21c on1   vcn   k21   vss   sg13_hv_nmos  w=8u   l=1u
-XMk22  k22   d2    vss   vss   sg13_hv_nmos  w=5u   l=1u
+XMk22  k22   d2    vss   vss   sg13_hv_nmos  w=7u   l=1.4u
 XMk22c pt2   vcn   k22   vss   sg13_hv_nmos  w=8u   l=1u
 
 * ---- PMOS mirrors ------------------------------------------------------------
