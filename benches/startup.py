@@ -16,11 +16,15 @@ I_RUN_RANGE = (2.5e-6, 10e-6)      # iref over the corners, 3.5 to 7.4 uA design
 
 # vdd ramp time, or None for vdd already up with the bias gates held off.
 CASES = {"ramp_1us": 1e-6, "ramp_1ms": 1e-3, "zero_state": None}
-# Settings of the start-up transients, tried in turn: extra options and the
-# largest time step of a slow ramp. The 1 ms ramp at tt with wcs passives
-# stalled near 450 us under the first four and ran through with 50 ns.
-TIGHTER = (("chgtol=1e-15", 200e-9), ("trtol=1", 200e-9), ("chgtol=1e-16", 200e-9),
-           ("maxord=1", 200e-9), ("", 50e-9))
+# Settings of the start-up transients, tried in turn: extra options, the print
+# step (which sets the first time step) and the largest time step of a slow
+# ramp. The 1 ms ramp at tt with wcs passives stalled near 450 us under the
+# first four and ran through with 50 ns. The zero-state case at cold stalled
+# at 0.1 ns under the first five, and ran through with a 0.1 ns print step
+# only with chgtol=1e-15.
+TIGHTER = (("chgtol=1e-15", 10e-9, 200e-9), ("trtol=1", 10e-9, 200e-9),
+           ("chgtol=1e-16", 10e-9, 200e-9), ("maxord=1", 10e-9, 200e-9),
+           ("", 10e-9, 50e-9), ("chgtol=1e-15", 0.1e-9, 50e-9), ("trtol=1", 0.1e-9, 50e-9))
 
 
 def assembly(corner):
@@ -79,11 +83,11 @@ def body(corner):
         stop = start + RUN_AFTER
         # The default tolerances stall where the U3 pair takes its tail
         # current; each of these tighter settings carries the run through.
-        for attempt, (options, slow_step) in enumerate(TIGHTER):
+        for attempt, (options, step, slow_step) in enumerate(TIGHTER):
             text = f"* pilot_bpf start-up, {case}\n" + sim.fixture(
                 corner, assembly=path, extra=hold, options=options).replace(
                 "Vdd    vdd   0  {vdd}", f"Vdd    vdd   0  {supply}") + sim.control(
-                f"tran 10n {stop:g} 0 {20e-9 if ramp is None or ramp < 1e-5 else slow_step:g} uic",
+                f"tran {step:g} {stop:g} 0 {20e-9 if ramp is None or ramp < 1e-5 else slow_step:g} uic",
                 f"wrdata start_{case}.txt i(v.xdut.vam_iref)")
             try:
                 sim.run(corner, f"start_{case}_try{attempt}", text)
