@@ -54,29 +54,30 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 
 The table below gives the least and greatest figure of each row over the four
 locked corners (tt, slow, fast and cold), from one clean-clone run of .ci/run on
-revision 47f003f, whose circuit is the one on main. U1 and U2 ran on the
+revision 3587428, whose circuit is the one on main. U1 and U2 ran on the
 extracted netlist of the drawn ccta. ccta_in, bias and tune_dac ran on their
 schematics with estimated wire loads.
 
 | Figure | Limit | Least | Greatest | Worst corner |
 |---|---|---|---|---|
-| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -86.7 dB | -85.9 dB | tt |
-| f0 error after tuning | +/- 4% | -1.95% | +3.33% | fast |
-| f0 at the reset code, untrimmed | reported | 1.650 MHz | 2.646 MHz | |
-| Q | 0.9 to 1.1 | 0.939 | 1.037 | slow |
-| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -53.8 dBc | -46.2 dBc | fast |
-| Tone gain after tuning | +/- 1 dB | +0.22 dB | +0.66 dB | cold |
-| Tone gain at the reset code, tt | +/- 1 dB | +0.37 dB | | tt |
+| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -86.9 dB | -85.7 dB | fast |
+| f0 error after tuning | +/- 4% | -3.02% | +2.57% | fast |
+| f0 at the reset code, untrimmed | reported | 1.655 MHz | 2.656 MHz | |
+| Q | 0.9 to 1.1 | 0.950 | 1.055 | cold |
+| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -53.2 dBc | -45.3 dBc | fast |
+| Tone gain after tuning | +/- 1 dB | +0.37 dB | +0.86 dB | cold |
+| Tone gain at the reset code, tt | +/- 1 dB | +0.52 dB | | tt |
 | Supply power, tt | at most 1.5 mW | 1.338 mW | | tt |
-| Least loop phase margin | at least 45 deg | 54.1 deg | 60.2 deg | fast |
+| Least loop phase margin | at least 45 deg | 54.9 deg | 60.7 deg | fast |
 | Start-up settling | at most 20 us | 1.1 us | 5.5 us | slow |
-| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.53 dB | +0.48 dB | missed, listed in signoff/pending |
+| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.28 dB | +0.30 dB | tt |
 | g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
 
-The LP gain spread is the one row that misses (doc/notes/ccta-lp-gain-mismatch.md).
-At tt with 2 uA of input DC, trim gave output DC currents of -0.06 uA (hp),
--0.06 uA (bp) and +1.90 uA (lp, against 2.25 uA from the pre-cancel). The
-crossings and the mismatch record are in doc/corners.md.
+The LP gain spread is held by the 7 um by 1.4 um NMOS mirror family
+(doc/notes/ccta-lp-gain-mismatch.md). At tt with 2 uA of input DC, trim gave
+output DC currents of -0.06 uA (hp), -0.06 uA (bp) and +1.90 uA (lp, against
+2.25 uA from the pre-cancel). The crossings and the mismatch record are in
+doc/corners.md, and they ran before the NMOS mirror family was enlarged.
 
 The project's own script for LU.b and the wide-metal spacing rules is not
 written. Both rules are in the kit's KLayout deck that the drc check of
