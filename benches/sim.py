@@ -19,6 +19,8 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 RESET_CODE = 6
 ASSEMBLY = ROOT / "spice" / "pilot_bpf.spice"
+REGISTER = ROOT / "build" / "logic" / "tune_reg.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NGSPICE_SECONDS = 1800
 
 # ---- running-state limits ----------------------------------------------------
@@ -66,13 +68,14 @@ def code_bits(code):
 
 # ---- fixture -----------------------------------------------------------------
 
-def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None, code_steps=None,
-            assembly=ASSEMBLY, nodeset=None, extra="", options=""):
+def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
+            assembly=ASSEMBLY, nodeset=None, extra="", options="", load=None):
     """Deck body: supplies, code drivers, photodiode, loads and the IP.
 
     tone is (amplitude, frequency) for a sine photocurrent in transient runs.
-    code_steps is a list of (time, code) for code edges in transient runs; the
-    code at time zero is then the first entry.
+    load is (time, code) for a run in which the synthesised tune_reg drives
+    the code pins: it starts in reset, and one rising clock edge at that time
+    loads the code.
     """
     lines = [
         f".include {corner.header}",
@@ -81,6 +84,11 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None, code_steps=No
     ]
     if nodeset:
         lines.append(f".include {nodeset}")
+    if load:
+        for path in (STDCELLS, REGISTER):
+            if not path.exists():
+                raise BenchError(f"{path} is missing; run make logic")
+            lines.append(f".include {path}")
     lines += [
         f".option reltol=1e-4 method=gear {options}".rstrip(),
         "",
@@ -88,24 +96,8 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None, code_steps=No
         "Vdd    vdd   0  {vdd}",
         "Vddd   vddd  0  {vddd}",
         "",
-        "* code pins, 1.2 V logic through 1 kOhm with 1 ns edges, 20 fF of wire",
     ]
-    for bit in range(4):
-        if code_steps:
-            points = []
-            level = code_bits(code_steps[0][1])[bit]
-            points.append(f"0 {level * corner.vddd:g}")
-            for time, step_code in code_steps[1:]:
-                new = code_bits(step_code)[bit]
-                points.append(f"{time:g} {level * corner.vddd:g}")
-                points.append(f"{time + 1e-9:g} {new * corner.vddd:g}")
-                level = new
-            source = "pwl(" + " ".join(points) + ")"
-        else:
-            source = f"dc {code_bits(code)[bit] * corner.vddd:g}"
-        lines.append(f"Vc{bit}    cs{bit}   0  {source}")
-        lines.append(f"Rc{bit}    cs{bit}   code{bit}  1k")
-        lines.append(f"Cc{bit}    code{bit} 0  20f")
+    lines += register_lines(corner, *load) if load else pin_lines(corner, code)
     if tone:
         amplitude, frequency = tone
         photo = f"dc {idc:g} sin({idc:g} {amplitude:g} {frequency:g})"
@@ -128,6 +120,36 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None, code_steps=No
                   f"Vl{out}  l{out}  0  1.5"]
     lines.append(extra)
     return "\n".join(lines) + "\n"
+
+
+def pin_lines(corner, code):
+    """Code pins at DC, 1.2 V logic through 1 kOhm with 20 fF of wire."""
+    lines = ["* code pins"]
+    for bit, level in enumerate(code_bits(code)):
+        lines += [f"Vc{bit}    cs{bit}   0  dc {level * corner.vddd:g}",
+                  f"Rc{bit}    cs{bit}   code{bit}  1k",
+                  f"Cc{bit}    code{bit} 0  20f"]
+    return lines
+
+
+def register_lines(corner, time, code):
+    """tune_reg on the code pins, with its inputs through 1 kOhm and 0.2 ns edges."""
+    high = f"{corner.vddd:g}"
+    release = time - 50e-9
+    lines = ["* tune_reg in reset until 50 ns before one clock edge that loads the code",
+             f"Vclk   sclk  0  pwl(0 0 {time:g} 0 {time + 0.2e-9:g} {high} "
+             f"{time + 10e-9:g} {high} {time + 10.2e-9:g} 0)",
+             f"Vrst   srst  0  pwl(0 0 {release:g} 0 {release + 0.2e-9:g} {high})",
+             f"Vload  sload 0  dc {high}",
+             "Rclk   sclk  clk    1k",
+             "Rrst   srst  rst_n  1k",
+             "Rload  sload load   1k"]
+    for bit, level in enumerate(code_bits(code)):
+        lines += [f"Vd{bit}    sd{bit}   0  dc {level * corner.vddd:g}",
+                  f"Rd{bit}    sd{bit}   d{bit}  1k"]
+    lines.append("Xreg   vddd 0 clk rst_n load d0 d1 d2 d3 code0 code1 code2 code3  tune_reg")
+    lines += [f"Cc{bit}    code{bit} 0  20f" for bit in range(4)]
+    return lines
 
 
 # ---- ngspice -----------------------------------------------------------------

@@ -19,12 +19,12 @@ CODE_EDGE = 0.2e-6
 
 
 def tone_run(corner, code, idc):
-    # The run starts at the reset code, where the DC state is seeded, and the
-    # pins step to the chosen code with 1 ns edges.
+    # The run starts with tune_reg in reset at the reset code, where the DC
+    # state is seeded, and one clock edge loads the chosen code.
     tag = f"tone_c{code}_i{idc * 1e6:g}"
     text = f"* pilot_bpf tone at code {code}\n" + sim.fixture(
         corner, code=sim.RESET_CODE, idc=idc, tone=(TONE_PEAK, TONE_HZ),
-        code_steps=[(0.0, sim.RESET_CODE), (CODE_EDGE, code)],
+        load=(CODE_EDGE, code),
         nodeset=sim.nodeset(corner, sim.RESET_CODE)) + sim.control(
         f"tran 1n {STOP:g} 0 2n",
         f"wrdata {tag}.txt i(vlbp)")

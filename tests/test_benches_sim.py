@@ -34,11 +34,26 @@ def test_static_code_levels(corner):
     assert "Vc3    cs3   0  dc 1.2" in text
 
 
-def test_code_edge_goes_the_right_way(corner):
-    # From 6 to 9 every bit flips: bit 0 rises and bit 1 falls at 200 ns.
-    text = sim.fixture(corner, code_steps=[(0.0, 6), (2e-7, 9)])
-    assert "Vc0    cs0   0  pwl(0 0 2e-07 0 2.01e-07 1.2)" in text
-    assert "Vc1    cs1   0  pwl(0 1.2 2e-07 1.2 2.01e-07 0)" in text
+def test_register_loads_on_one_rising_edge(corner, tmp_path, monkeypatch):
+    netlist = tmp_path / "tune_reg.spice"
+    netlist.write_text(".subckt tune_reg\n.ends\n")
+    monkeypatch.setattr(sim, "REGISTER", netlist)
+    monkeypatch.setattr(sim, "STDCELLS", netlist)
+    text = sim.fixture(corner, load=(2e-7, 9))
+
+    # Reset released 50 ns before the edge, clock rising at 200 ns, d = 9.
+    assert "Vrst   srst  0  pwl(0 0 1.5e-07 0 1.502e-07 1.2)" in text
+    assert "Vclk   sclk  0  pwl(0 0 2e-07 0 2.002e-07 1.2 2.1e-07 1.2 2.102e-07 0)" in text
+    assert "Vd0    sd0   0  dc 1.2" in text
+    assert "Vd1    sd1   0  dc 0" in text
+    assert "Vd3    sd3   0  dc 1.2" in text
+    assert "Vc0" not in text
+
+
+def test_register_netlist_missing(corner, tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "REGISTER", tmp_path / "absent.spice")
+    with pytest.raises(sim.BenchError):
+        sim.fixture(corner, load=(2e-7, 9))
 
 
 def test_missing_signoff_variable(monkeypatch):
