@@ -231,9 +231,9 @@ def _node_values(path):
 SEED_SETTINGS = (("2n", "6u", "3u"), ("1n", "5u", "2u"), ("0.5n", "5u", "2u"), ("1n", "8u", "4u"))
 
 
-def _settled_state(corner, code, idc):
+def _settled_state(corner, code, idc, load=None):
     """Node voltages from a ramped transient operating point at one code."""
-    name = f"state_c{code}_i{idc * 1e6:g}"
+    name = f"state_c{code}_i{idc * 1e6:g}" + ("_reg" if load else "")
     table = corner.folder / f"{name}.txt"
     if table.exists():
         return _node_values(table)
@@ -241,7 +241,7 @@ def _settled_state(corner, code, idc):
     # alone does not find the DC state of this high-gain loop from zero.
     # Its result only seeds the .nodeset of the real DC solution.
     for attempt, (step, stop, ramp) in enumerate(SEED_SETTINGS):
-        text = "* pilot_bpf settled state\n" + fixture(corner, code=code, idc=idc) + control(
+        text = "* pilot_bpf settled state\n" + fixture(corner, code=code, idc=idc, load=load) + control(
             f"optran 1 1 1 {step} {stop} {ramp}", "op", f"print all > {table.name}")
         log = run_permissive(corner, f"{name}_try{attempt}", text)
         # Newton may also find the state by itself, with or without gmin steps.
@@ -257,9 +257,15 @@ def run_permissive(corner, name, text):
     return _ngspice(corner, name, text)[0]
 
 
-def nodeset(corner, code, idc=2e-6):
-    """Write a .nodeset file for this code and return its path."""
-    base = _settled_state(corner, RESET_CODE, idc)
+def nodeset(corner, code, idc=2e-6, load=None):
+    """Write a .nodeset file for this code and return its path.
+
+    With load, the state is taken with tune_reg in reset on the code pins, so
+    its own nodes are seeded as well; code must then be the reset code.
+    """
+    if load and code != RESET_CODE:
+        raise BenchError("tune_reg starts at the reset code")
+    base = _settled_state(corner, RESET_CODE, idc, load)
     bits = code_bits(code)
     base_bits = code_bits(RESET_CODE)
     flipped = _settled_state(corner, RESET_CODE ^ 15, idc) if bits != base_bits else base
@@ -273,7 +279,7 @@ def nodeset(corner, code, idc=2e-6):
         elif node.startswith("code") or node.startswith("cs"):
             continue
         entries.append(f"v({node})={value:.7g}")
-    path = corner.folder / f"nodeset_c{code}_i{idc * 1e6:g}.inc"
+    path = corner.folder / (f"nodeset_c{code}_i{idc * 1e6:g}" + ("_reg" if load else "") + ".inc")
     path.write_text("".join(f".nodeset {' '.join(entries[i:i + 6])}\n"
                             for i in range(0, len(entries), 6)))
     return path

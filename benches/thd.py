@@ -25,7 +25,7 @@ def tone_run(corner, code, idc):
     text = f"* pilot_bpf tone at code {code}\n" + sim.fixture(
         corner, code=sim.RESET_CODE, idc=idc, tone=(TONE_PEAK, TONE_HZ),
         load=(CODE_EDGE, code),
-        nodeset=sim.nodeset(corner, sim.RESET_CODE)) + sim.control(
+        nodeset=sim.nodeset(corner, sim.RESET_CODE, idc, load=(CODE_EDGE, code))) + sim.control(
         f"tran 1n {STOP:g} 0 2n",
         f"wrdata {tag}.txt i(vlbp)")
     sim.run(corner, tag, text)
