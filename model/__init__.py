@@ -1,0 +1,4 @@
+# ==============================================================================
+# __init__.py  Behavioural models of pilot_bpf
+# ==============================================================================
+"""Predictions of the biquad from the parameters of its CCTAs."""
