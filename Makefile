@@ -2,10 +2,16 @@
 # Makefile  Simulation, tests and sign-off of pilot_bpf
 # ==============================================================================
 
-PYTHON  ?= python3
-KLAYOUT ?= klayout
-CONFIG  := signoff/pilot_bpf.toml
-BENCHES := trim thd tone stab startup
+PYTHON          ?= python3
+KLAYOUT         ?= klayout
+YOSYS           ?= yosys
+export PDK_ROOT ?= /opt/pdk
+CONFIG          := signoff/pilot_bpf.toml
+BENCHES         := trim thd tone stab startup
+
+# ---- tuning register ---------------------------------------------------------
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC_NETLIST := build/logic/tune_reg.spice
 
 # ---- records outside CI ------------------------------------------------------
 CROSSINGS := benches/crossings.toml
@@ -14,7 +20,7 @@ SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png signoff crossings mismatch clean
+.PHONY: sim test pytest gds png logic flow signoff crossings mismatch clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: build
@@ -31,13 +37,25 @@ gds:
 png: gds
 	$(KLAYOUT) -zz -r layout/png.py
 
+# ---- synthesised tune_reg ----------------------------------------------------
+logic: $(LOGIC_NETLIST)
+
+$(LOGIC_NETLIST): rtl/tune_reg.sv flow/tune_reg/netlist.tcl flow/tune_reg/spice_netlist.py
+	mkdir -p build/logic
+	$(YOSYS) -q -l build/logic/yosys.log -c flow/tune_reg/netlist.tcl
+	$(PYTHON) flow/tune_reg/spice_netlist.py build/logic/tune_reg.json $(STDCELL_SPICE) $@
+
+# The stock flow outside signoff, into build/flow.
+flow:
+	$(PYTHON) benches/flow.py
+
 # ---- what CI runs ------------------------------------------------------------
 test: pytest gds signoff
 
-pytest:
+pytest: logic
 	$(PYTHON) -m pytest tests -q
 
-signoff: gds
+signoff: gds logic
 	signoff run signoff/ccta.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
