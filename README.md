@@ -115,8 +115,12 @@ Two commands rebuild everything on a fresh machine:
 
 ```
 make sim    # the whole biquad at typical, printing the figures above
-make test   # what CI runs: pytest, the GDS, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
+make test   # what CI runs: the tune_reg netlist, pytest, the GDS, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
 ```
+
+The tuning register tune_reg is described in doc/tune_reg.md. `make logic`
+writes its synthesised SPICE netlist to build/logic/tune_reg.spice, and
+`make flow` runs the stock OpenROAD flow on it into build/flow.
 
 Two longer records are kept outside CI. `make crossings` runs trim, thd, stab
 and startup at the nine crossing corners of benches/crossings.toml, and
@@ -124,7 +128,9 @@ and startup at the nine crossing corners of benches/crossings.toml, and
 their logs under build/, and their results are in doc/corners.md.
 
 The project needs `signoff`, the sign-off command of this machine, as well as
-ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The measurement code needs
+ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The tuning register needs
+Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under
+$FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
 runs five testbenches one after another in 14 minutes. `make test`
 took 22 to 24 minutes on eight cores in the clean-clone CI runs of this work. The last line of
@@ -137,8 +143,10 @@ prints.
 | Path | Content |
 |---|---|
 | spice/ | one cell per file (ccta, ccta_in, cint, bias, tune_dac) and the assembly pilot_bpf.spice |
-| benches/ | the testbenches (Python commands around ngspice decks) and benches/blocks/ with the block decks |
+| rtl/ | tune_reg.sv, the tuning register |
+| flow/ | the OpenROAD flow configuration of tune_reg and its netlist scripts |
+| benches/ | the testbenches (Python commands around ngspice decks and the tune_reg testbench and flow) and benches/blocks/ with the block decks |
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
-| doc/ | design review table, corner and mismatch record, and notes on the design failures met |
+| doc/ | design review table, corner and mismatch record, the tune_reg description, and notes on the design failures met |
