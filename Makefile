@@ -23,7 +23,7 @@ JOBS      ?= 4
 .PHONY: sim test pytest gds png logic flow signoff crossings mismatch clean
 
 # ---- whole biquad at typical -------------------------------------------------
-sim: build
+sim: gds logic
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || exit 1; \
 	  grep -E "^$$bench tt:|^row " build/sim_$$bench.log; \
@@ -94,6 +94,3 @@ mismatch: gds
 
 clean:
 	rm -rf build
-
-build:
-	mkdir -p build

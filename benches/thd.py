@@ -16,6 +16,7 @@ TONE_PEAK = 2e-6
 STOP = 20e-6
 PERIODS = 10
 CODE_EDGE = 0.2e-6
+PINS = ("v(code0)", "v(code1)", "v(code2)", "v(code3)")
 
 
 def tone_run(corner, code, idc):
@@ -27,9 +28,12 @@ def tone_run(corner, code, idc):
         load=(CODE_EDGE, code),
         nodeset=sim.nodeset(corner, sim.RESET_CODE, idc, load=(CODE_EDGE, code))) + sim.control(
         f"tran 1n {STOP:g} 0 2n",
-        f"wrdata {tag}.txt i(vlbp)")
+        f"wrdata {tag}.txt i(vlbp) " + " ".join(PINS))
     sim.run(corner, tag, text)
-    data = sim.read(corner, f"{tag}.txt", ["time", "i(vlbp)"])
+    data = sim.read(corner, f"{tag}.txt", ["time", "i(vlbp)", *PINS])
+    held = [int(data[pin][-1] > corner.vddd / 2) for pin in PINS]
+    if held != sim.code_bits(code):
+        raise sim.BenchError(f"{tag}: tune_reg holds {held} on code0..code3, not code {code}")
     return harmonics(data["time"], data["i(vlbp)"], TONE_HZ, PERIODS, count=9)
 
 
