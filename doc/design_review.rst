@@ -230,9 +230,11 @@ datasheet stay open until those parts are built.
      - minor
      - signoff marks a figure schematic while any of its cells is, so the
        figures of the biquad never show the extracted U1 and U2.
-     - The README table names the cells that each figure ran extracted. The
-       datasheet's source column follows when the datasheet is written.
-     - the README results table.
+     - The README table names the cells that each figure ran extracted, and
+       the datasheet's source column is written by ``doc/datasheet.py`` from
+       the cells that each testbench ran extracted.
+     - the README results table and the electrical table of
+       ``doc/datasheet.md``.
    * - R21
      - minor
      - A lead resistor sized for C1 and C2 apart cannot sit in one shared cell.

@@ -11,7 +11,7 @@ CCTA Based Biquad: Finite Attenuations in Stop Bands"). Every Z node here is a
 regulated-cascode node. The integrating CCTA is drawn with its capacitor, and
 its extracted netlist gives R_Z of 10 to 12 GOhm and g_m R_Z of at least
 3.4e5 over the codes and corners (zgain, section 4), where 1000 meets the
-60 dB floor.
+60 dB floor. The datasheet is doc/datasheet.md.
 
 ## 1 Block diagram
 
@@ -100,11 +100,11 @@ not part of CI, and their values belong to the block as it stood then.
 | Lag of U1 (integrator) at 2 MHz | 11.1 mrad (tt), 7.1 (slow), 15.7 (fast) | stab in the sign-off run |
 | Lag of U2 (integrator) at 2 MHz | 2.2 mrad (tt), -0.6 (slow), 5.4 (fast) | stab in the sign-off run |
 | Tuning exponent a | 0.59 | trim at tt, codes 0 and 15 |
-| cint | 3.41 pF (47.7 um square cap_cmim) | sized for code 6 at 2.0 MHz, trim at tt |
+| Integrating capacitor | 3.41 pF (47.7 um square cap_cmim, then the separate cell cint, now inside ccta) | sized for code 6 at 2.0 MHz, trim at tt |
 
 The lag of each integrator is measured from its own X current, so the lag of
 U2 excludes the lead that the Miller current of U1 gives its copy. No lead
-resistor is fitted in cint, because Q stays between 0.93 and 0.98 without one.
+resistor is fitted with the integrating capacitor, because Q stays between 0.93 and 0.98 without one.
 
 The HP output rises by about 4 dB between 10 MHz and 20 MHz, above the band of
 interest, from the peaking of the X-to-Z copies above their X loop bandwidth.
@@ -143,11 +143,13 @@ prints.
 
 | Path | Content |
 |---|---|
-| spice/ | one cell per file (ccta, ccta_in, cint, bias, tune_dac) and the assembly pilot_bpf.spice |
+| spice/ | one cell per file (ccta, ccta_in, bias, tune_dac) and the assembly pilot_bpf.spice |
+| layout/ | the layout script of the ccta and its PNG writer |
+| model/ | the Verilog-A CCTA model, its extraction script and the stop-band predictor |
 | rtl/ | tune_reg.sv, the tuning register |
 | flow/ | the OpenROAD flow configuration of tune_reg and its netlist scripts |
 | benches/ | the testbenches (Python commands around ngspice decks and the tune_reg testbench and flow) and benches/blocks/ with the block decks |
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
-| doc/ | design review table, corner and mismatch record, the tune_reg description, and notes on the design failures met |
+| doc/ | the datasheet and its table generator, design review table, corner and mismatch record, model records, the tune_reg description, plots, and notes on the design failures met |
