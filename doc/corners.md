@@ -128,6 +128,20 @@ The chosen code spreads from 4 to 10 over the samples, and thd chose the same
 code as trim in every sample. The worst THD (-42.3 dBc) is sample 11 at 3 uA of
 DC.
 
+After the NMOS mirror family was enlarged, trim alone was run again over the
+same 30 samples on revision b5504fc
+(`signoff sim signoff/pilot_bpf.toml trim --corner tt --samples 30 -j 3`). Its
+spread is given below, and thd was not run again.
+
+| Figure | Mean | Sigma | Least | Greatest | No mismatch |
+|---|---|---|---|---|---|
+| f0 error (f0_err_pct) | +0.08 % | 1.06 % | -1.78 % | +1.93 % | -1.59 % |
+| Q (q) | 0.974 | 0.035 | 0.879 | 1.029 | 0.984 |
+| BP floor (bp_floor_db) | -86.1 dB | 0.32 dB | -86.7 dB | -85.3 dB | -86.0 dB |
+
+The chosen code spreads from 3 to 9. Q stays below 0.9 in one sample (sample
+14, 0.879), against two before.
+
 ## 6 Compliance
 
 At the nine crossings every measured row of section 1 is met. The BP floor is at
@@ -141,6 +155,7 @@ Two results missed in these runs. The start-up testbench then gained a fifth set
 |---|---|---|---|
 | Start-up | tt_wcs | no figure, the run failed | at most 20 us |
 | Q | mismatch at tt, samples 14 and 18 | 0.865 and 0.874 | 0.9 to 1.1 |
+| Q | mismatch at tt after the mirror change, sample 14 | 0.879 | 0.9 to 1.1 |
 
 The startup run at tt_wcs failed in its 1 ms vdd ramp. All four tolerance
 settings of the testbench stopped between 0.447 ms and 0.470 ms (vdd near 1.5 V)
