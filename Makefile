@@ -4,8 +4,10 @@
 
 PYTHON  ?= python3
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 CONFIG  := signoff/pilot_bpf.toml
-BENCHES := trim thd tone stab startup
+BENCHES := trim thd tone stab startup model
+MODEL   := build/model/ccta.osdi
 
 # ---- records outside CI ------------------------------------------------------
 CROSSINGS := benches/crossings.toml
@@ -14,10 +16,10 @@ SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png signoff crossings mismatch clean
+.PHONY: sim test pytest gds png model signoff crossings mismatch clean
 
 # ---- whole biquad at typical -------------------------------------------------
-sim: build
+sim: build model
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || exit 1; \
 	  grep -E "^$$bench tt:|^row " build/sim_$$bench.log; \
@@ -31,13 +33,20 @@ gds:
 png: gds
 	$(KLAYOUT) -zz -r layout/png.py
 
+# ---- behavioural model -------------------------------------------------------
+model: $(MODEL)
+
+$(MODEL): model/ccta.va
+	mkdir -p build/model
+	$(OPENVAF) model/ccta.va -o $(MODEL)
+
 # ---- what CI runs ------------------------------------------------------------
-test: pytest gds signoff
+test: pytest gds model signoff
 
 pytest:
 	$(PYTHON) -m pytest tests -q
 
-signoff: gds
+signoff: gds model
 	signoff run signoff/ccta.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
@@ -48,7 +57,7 @@ signoff: gds
 # before the next corner. A miss or a crashed run fails the target once every
 # run has ended. JOBS bounds the mismatch samples run side by side, because
 # signoff would otherwise take every core.
-crossings: gds
+crossings: gds model
 	@mkdir -p build/crossings
 	@failed=0; \
 	for bench in $(SHORTEST); do \
@@ -62,7 +71,7 @@ crossings: gds
 	done; \
 	exit $$failed
 
-mismatch: gds
+mismatch: gds model
 	@mkdir -p build/mismatch
 	@failed=0; \
 	for bench in trim thd; do \
