@@ -73,6 +73,15 @@ schematics with estimated wire loads.
 | LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.53 dB | +0.48 dB | missed, listed in signoff/pending |
 | g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
 
+The two rows of the Verilog-A model come from `signoff sim signoff/pilot_bpf.toml
+model --corner CORNER` at the four corners on revision 57d1190, and are given in
+the following table. The model and its extraction are described in doc/model.md.
+
+| Figure | Limit | Least | Greatest | Worst corner |
+|---|---|---|---|---|
+| BP floor of the model at 100 Hz, worst of the 16 codes | at most -60 dB | -85.7 dB | -82.0 dB | slow |
+| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.07 dB | 0.13 dB | cold |
+
 The LP gain spread is the one row that misses (doc/notes/ccta-lp-gain-mismatch.md).
 At tt with 2 uA of input DC, trim gave output DC currents of -0.06 uA (hp),
 -0.06 uA (bp) and +1.90 uA (lp, against 2.25 uA from the pre-cancel). The
@@ -115,7 +124,7 @@ Two commands rebuild everything on a fresh machine:
 
 ```
 make sim    # the whole biquad at typical, printing the figures above
-make test   # what CI runs: pytest, the GDS, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
+make test   # what CI runs: pytest, the GDS, the model, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
 ```
 
 Two longer records are kept outside CI. `make crossings` runs trim, thd, stab
@@ -124,10 +133,15 @@ and startup at the nine crossing corners of benches/crossings.toml, and
 their logs under build/, and their results are in doc/corners.md.
 
 The project needs `signoff`, the sign-off command of this machine, as well as
-ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The measurement code needs
+ngspice 45, OpenVAF for the Verilog-A model (`make model`) and the IHP SG13G2
+kit under $PDK_ROOT. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
-runs five testbenches one after another in 14 minutes. `make test`
-took 22 to 24 minutes on eight cores in the clean-clone CI runs of this work. The last line of
+runs six testbenches one after another. The first five took 14 minutes, and the
+model testbench adds about 2 minutes at tt. `make test`
+took 22 to 24 minutes on eight cores in the clean-clone CI runs before the model
+testbench was added. The model testbench takes 1.5 to 2.8 CPU-minutes at each
+corner, and the second entry of planted fault 1 runs it once more at each
+corner. `make test` has not been timed again since. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.
@@ -139,6 +153,7 @@ prints.
 | spice/ | one cell per file (ccta, ccta_in, cint, bias, tune_dac) and the assembly pilot_bpf.spice |
 | benches/ | the testbenches (Python commands around ngspice decks) and benches/blocks/ with the block decks |
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
+| model/ | the Verilog-A CCTA and its parameter extraction from block testbenches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
-| doc/ | design review table, corner and mismatch record, and notes on the design failures met |
+| doc/ | design review table, corner and mismatch record, the model description, and notes on the design failures met |

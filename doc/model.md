@@ -101,3 +101,46 @@ unit of its i_tail. The testbench prints the following figures.
 
 The prediction takes G_p1 = 1/R_Z1, G_p2 = 1/R_Z2 and G_p3 = 1/R_Z3 + 1/R_-x3,
 as section 3 of the study does.
+
+## 4 Results
+
+The figures below come from `signoff sim signoff/pilot_bpf.toml model --corner
+CORNER` at the four locked corners on revision 57d1190. U1 and U2 ran on the
+extracted netlist of the drawn ccta, ccta_in, bias and tune_dac on their
+schematics. The floors are given against the BP peak.
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| bp_floor_db, worst code (code 0 at every corner) | -83.7 dB | -82.0 dB | -85.5 dB | -85.7 dB | at most -60 dB |
+| floor_err_db | 0.11 dB | 0.07 dB | 0.09 dB | 0.13 dB | at most 2 dB |
+| BP at 100 Hz, model / transistors, reset code | -86.30 / -86.37 dB | -84.54 / -84.60 dB | -88.34 / -88.43 dB | -88.26 / -88.35 dB | |
+| BP at 1 Hz, model / transistors, reset code | -114.6 / -114.7 dB | -113.7 / -113.7 dB | -114.6 / -114.7 dB | -112.8 / -112.9 dB | |
+| BP floor of eq. 14, reset code | -114.4 dB | -113.7 dB | -113.8 dB | -112.3 dB | |
+| f0 at the reset code, model / transistors | 2.014 / 2.050 MHz | 1.633 / 1.655 MHz | 2.585 / 2.655 MHz | 2.409 / 2.454 MHz | |
+| Q at the reset code, model / transistors | 1.018 / 0.977 | 1.025 / 0.991 | 1.003 / 0.947 | 1.075 / 1.028 | |
+| BP peak, model / transistors | +0.46 / +0.52 dB | +0.41 / +0.47 dB | +0.55 / +0.64 dB | +0.70 / +0.79 dB | |
+| CPU time of the ngspice runs | 118 s | 92 s | 101 s | 166 s | |
+
+The extracted parameters of the three instances at code 6 are given in the
+following table.
+
+| Parameter | U3 at tt | U1 at tt | U2 at tt | U2 at slow | U2 at fast | U2 at cold |
+|---|---|---|---|---|---|---|
+| R_Z | 0.86 GOhm | 12.5 GOhm | 12.3 GOhm | 12.4 GOhm | 10.7 GOhm | 8.6 GOhm |
+| g_m at the DC level | 56.5 uS | 42.7 uS | 42.4 uS | 39.0 uS | 45.7 uS | 47.5 uS |
+| g_m R_Z, code 6 | 4.9e4 | 5.3e5 | 5.2e5 | 4.9e5 | 4.9e5 | 4.1e5 |
+| g_m R_Z, least of codes 0, 6, 15 | 3.6e4 | 4.0e5 | 3.9e5 | 3.6e5 | 3.7e5 | 3.1e5 |
+| C_Z | 0.112 pF | 3.46 pF | 3.46 pF | 3.80 pF | 3.12 pF | 3.12 pF |
+| R_X at 2 MHz | 198 Ohm | 178 Ohm | 178 Ohm | 243 Ohm | 145 Ohm | 143 Ohm |
+| X-to-Z phase at 2 MHz (lead positive) | +23.4 mrad | +20.9 mrad | +20.9 mrad | +25.6 mrad | +17.9 mrad | +14.4 mrad |
+| Pair-to-output lag at 2 MHz | 9.6 mrad | 42.0 mrad | 42.3 mrad | 46.1 mrad | 41.3 mrad | 40.8 mrad |
+| gm_exp | 0.589 | 0.549 | 0.551 | 0.556 | 0.554 | 0.550 |
+
+At tt the zgain testbench of signoff/ccta.toml gives g_m = 42.36 uS, R_Z =
+12.27 GOhm and g_m R_Z = 5.20e5 at code 6, and 3.82e5 as its least over codes
+0, 6 and 15, against 5.23e5 and 3.91e5 from the extraction of U2.
+
+With planted fault 1 applied to a copy (tests/faults/u2_sink_cascode_to_vdd.patch),
+the same command at tt extracted R_Z = 2.3 MOhm for U2 (g_m R_Z = 99) and gave
+bp_floor_db = -37.9 dB, which fails spec:model_floor, while floor_err_db stayed
+at 0.08 dB against the transistor biquad of the same assembly.
