@@ -11,12 +11,14 @@ MODEL   := build/model/ccta.osdi
 
 # ---- records outside CI ------------------------------------------------------
 CROSSINGS := benches/crossings.toml
+RECORDS   := benches/records.toml
+LOCKED    := tt slow fast cold
 CORNERS   := ss_cold_bcs ff_hot_low ff_hot_wcs sf_cold sf_hot fs_cold fs_hot tt_wcs tt_bcs
 SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png model signoff crossings mismatch clean
+.PHONY: sim test pytest gds png model signoff crossings mismatch model-thd model-crossings model-records clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: build model
@@ -82,6 +84,35 @@ mismatch: gds model
 	  grep -E "^$$bench |^row |wall" $$stem.log; \
 	done; \
 	exit $$failed
+
+# ---- model records -----------------------------------------------------------
+# Same pattern as crossings: each run's folder is kept beside its log, and a
+# failed run fails the target once every run has ended.
+model-thd: gds model
+	@mkdir -p build/records
+	@failed=0; \
+	for corner in $(LOCKED); do \
+	  stem=build/records/model_thd_$$corner; start=$$(date +%s); \
+	  signoff sim $(RECORDS) model_thd --corner $$corner > $$stem.log 2>&1 || failed=1; \
+	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
+	  rm -rf $$stem.run; cp -r build/signoff/records.sim.model_thd $$stem.run; \
+	  grep -E "^model_thd |^row |wall" $$stem.log; \
+	done; \
+	exit $$failed
+
+model-crossings: gds model
+	@mkdir -p build/records
+	@failed=0; \
+	for corner in $(CORNERS); do \
+	  stem=build/records/model_$$corner; start=$$(date +%s); \
+	  signoff sim $(CROSSINGS) model --corner $$corner > $$stem.log 2>&1 || failed=1; \
+	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
+	  rm -rf $$stem.run; cp -r build/signoff/crossings.sim.model $$stem.run; \
+	  grep -E "^model |^row |wall" $$stem.log; \
+	done; \
+	exit $$failed
+
+model-records: model-thd model-crossings
 
 clean:
 	rm -rf build

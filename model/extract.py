@@ -355,20 +355,21 @@ def block_nodeset(corner, instance, text, code):
     return write_nodeset(corner.folder / f"nodeset_{instance.lower()}_c{code}.inc", renamed)
 
 
-def block_deck(corner, instance, levels, x_current, text, code):
+def block_deck(corner, instance, levels, x_current, text, code, seed=None):
     """Deck of one instance at one code, wired as the assembly wires it.
 
     Every signal port is reached through an ammeter. The Z steps are run at
     every code, the X and port steps and the AC runs at the reset code only.
-    Returns the deck, the table file of each point or sweep, the vectors of
-    every point and the wiring that the fit needs.
+    seed replaces the seed moved from the transistor biquad. Returns the deck,
+    the table file of each point or sweep, the vectors of every point and the
+    wiring that the fit needs.
     """
     ports, cell = instance_ports(text, instance)
     tag = f"block_{instance.lower()}_c{code}"
     lines = [f"* pilot_bpf block testbench of {instance} at code {code}",
              f".include {corner.header}",
              f".include {corner.netlist}",
-             f".include {block_nodeset(corner, instance, text, code)}",
+             f".include {seed or block_nodeset(corner, instance, text, code)}",
              "",
              "* A 10 mV step at 10 GOhm moves the Z current by 1 pA, so the current",
              "* tolerance sits three decades lower. At 1e-16 A the fast corner took",
@@ -622,6 +623,20 @@ def fit_instance(points, sweeps, wiring):
     return params, figures
 
 
+def settled_seed(corner, name, deck):
+    """Seed from a transient operating point of a block deck that Newton lost."""
+    head = deck.split(".control")[0]
+    table = corner.folder / f"{name}_settled.txt"
+    step, stop, ramp = sim.SEED_SETTINGS[0]
+    sim.run_permissive(corner, f"{name}_settle", head + sim.control(
+        f"optran 1 1 1 {step} {stop} {ramp}", "op", f"print all > {table.name}"))
+    if not table.exists():
+        raise sim.BenchError(f"{name}: no transient operating point to seed it")
+    values = sim._node_values(table)
+    return write_nodeset(corner.folder / f"{name}_settled.inc",
+                         {node: f"{value:.9g}" for node, value in values.items()})
+
+
 def extract(corner, state):
     """Parameters of every instance, written to the run folder as JSON."""
     text = sim.ASSEMBLY.read_text()
@@ -629,9 +644,18 @@ def extract(corner, state):
     for instance in INSTANCES:
         tables = {}
         for code in CODES:
-            deck, written, vectors, wiring = block_deck(
-                corner, instance, state["levels"], state["x_current"][instance], text, code)
-            sim.run(corner, f"block_{instance.lower()}_c{code}", deck)
+            name = f"block_{instance.lower()}_c{code}"
+            arguments = (corner, instance, state["levels"], state["x_current"][instance], text, code)
+            deck, written, vectors, wiring = block_deck(*arguments)
+            # The seed moved from code 6 can leave Newton short of the state at
+            # codes 0 and 15 (U3 at ss, -40 C, bcs), so such a deck is run once
+            # more from a transient operating point of its own.
+            try:
+                sim.run(corner, name, deck)
+            except sim.BenchError:
+                seed = settled_seed(corner, name, deck)
+                deck, written, vectors, wiring = block_deck(*arguments, seed=seed)
+                sim.run(corner, name, deck)
             tables.update(written)
         points, sweeps = read_block(corner, tables, vectors, wiring)
         try:

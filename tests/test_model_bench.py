@@ -76,3 +76,15 @@ def test_tail_check_catches_a_wrong_level_shifter():
         model.check_tails({"XU2": 16.0e-6}, figures, 6)
     with pytest.raises(sim.BenchError, match="units off"):
         model.check_tails({"XU2": float("nan")}, figures, 6)
+
+
+# ---- distortion record -------------------------------------------------------
+
+def test_tone_grid_never_reverses_the_photocurrent():
+    from benches import model_thd
+
+    pairs = model_thd.grid()
+    assert all(peak <= dc for dc, peak in pairs)
+    assert (2.0, 2.0) in pairs and (3.0, 3.0) in pairs
+    assert (1.0, 2.0) not in pairs and not any(peak == 4.0 for _, peak in pairs)
+    assert len(pairs) == 9
