@@ -5,9 +5,11 @@
 PYTHON          ?= python3
 KLAYOUT         ?= klayout
 YOSYS           ?= yosys
+OPENVAF         ?= openvaf
 export PDK_ROOT ?= /opt/pdk
 CONFIG          := signoff/pilot_bpf.toml
-BENCHES         := trim thd tone stab startup
+BENCHES         := trim thd tone stab startup model
+MODEL           := build/model/ccta.osdi
 
 # ---- tuning register ---------------------------------------------------------
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -15,15 +17,17 @@ LOGIC_NETLIST := build/logic/tune_reg.spice
 
 # ---- records outside CI ------------------------------------------------------
 CROSSINGS := benches/crossings.toml
+RECORDS   := benches/records.toml
+LOCKED    := tt slow fast cold
 CORNERS   := ss_cold_bcs ff_hot_low ff_hot_wcs sf_cold sf_hot fs_cold fs_hot tt_wcs tt_bcs
 SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png logic flow signoff crossings mismatch clean
+.PHONY: sim test pytest gds png logic flow model signoff crossings mismatch model-thd model-crossings model-records clean
 
 # ---- whole biquad at typical -------------------------------------------------
-sim: gds logic
+sim: gds logic model
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || exit 1; \
 	  grep -E "^$$bench tt:|^row " build/sim_$$bench.log; \
@@ -49,13 +53,20 @@ $(LOGIC_NETLIST): rtl/tune_reg.sv flow/tune_reg/netlist.tcl flow/tune_reg/spice_
 flow:
 	$(PYTHON) benches/flow.py
 
+# ---- behavioural model -------------------------------------------------------
+model: $(MODEL)
+
+$(MODEL): model/ccta.va
+	mkdir -p build/model
+	$(OPENVAF) model/ccta.va -o $(MODEL)
+
 # ---- what CI runs ------------------------------------------------------------
-test: pytest gds signoff
+test: pytest gds model signoff
 
 pytest: logic
 	$(PYTHON) -m pytest tests -q
 
-signoff: gds logic
+signoff: gds logic model
 	signoff run signoff/ccta.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
@@ -66,7 +77,7 @@ signoff: gds logic
 # before the next corner. A miss or a crashed run fails the target once every
 # run has ended. JOBS bounds the mismatch samples run side by side, because
 # signoff would otherwise take every core.
-crossings: gds
+crossings: gds logic model
 	@mkdir -p build/crossings
 	@failed=0; \
 	for bench in $(SHORTEST); do \
@@ -80,7 +91,7 @@ crossings: gds
 	done; \
 	exit $$failed
 
-mismatch: gds
+mismatch: gds logic model
 	@mkdir -p build/mismatch
 	@failed=0; \
 	for bench in trim thd; do \
@@ -91,6 +102,35 @@ mismatch: gds
 	  grep -E "^$$bench |^row |wall" $$stem.log; \
 	done; \
 	exit $$failed
+
+# ---- model records -----------------------------------------------------------
+# Same pattern as crossings: each run's folder is kept beside its log, and a
+# failed run fails the target once every run has ended.
+model-thd: gds model
+	@mkdir -p build/records
+	@failed=0; \
+	for corner in $(LOCKED); do \
+	  stem=build/records/model_thd_$$corner; start=$$(date +%s); \
+	  signoff sim $(RECORDS) model_thd --corner $$corner > $$stem.log 2>&1 || failed=1; \
+	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
+	  rm -rf $$stem.run; cp -r build/signoff/records.sim.model_thd $$stem.run; \
+	  grep -E "^model_thd |^row |wall" $$stem.log; \
+	done; \
+	exit $$failed
+
+model-crossings: gds model
+	@mkdir -p build/records
+	@failed=0; \
+	for corner in $(CORNERS); do \
+	  stem=build/records/model_$$corner; start=$$(date +%s); \
+	  signoff sim $(CROSSINGS) model --corner $$corner > $$stem.log 2>&1 || failed=1; \
+	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
+	  rm -rf $$stem.run; cp -r build/signoff/crossings.sim.model $$stem.run; \
+	  grep -E "^model |^row |wall" $$stem.log; \
+	done; \
+	exit $$failed
+
+model-records: model-thd model-crossings
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
 # ==============================================================================
-# __init__.py  Behavioural models of pilot_bpf
+# __init__.py  Behavioural model of the pilot_bpf CCTAs
 # ==============================================================================
-"""Predictions of the biquad from the parameters of its CCTAs."""
+"""Verilog-A CCTA, its parameter extraction and the stop-band predictor."""

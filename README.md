@@ -116,7 +116,7 @@ Two commands rebuild everything on a fresh machine:
 
 ```
 make sim    # the whole biquad at typical, printing the figures above
-make test   # what CI runs: the tune_reg netlist, pytest, the GDS, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
+make test   # what CI runs: the tune_reg netlist, pytest, the GDS, the model, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
 ```
 
 The tuning register tune_reg is described in doc/tune_reg.md. `make logic`
@@ -129,12 +129,17 @@ and startup at the nine crossing corners of benches/crossings.toml, and
 their logs under build/, and their results are in doc/corners.md.
 
 The project needs `signoff`, the sign-off command of this machine, as well as
-ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. The tuning register needs
+ngspice 45, OpenVAF for the Verilog-A model and the IHP SG13G2 kit under
+$PDK_ROOT. The tuning register needs
 Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under
 $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
-runs five testbenches one after another in 14 minutes. `make test`
-took 22 to 24 minutes on eight cores in the clean-clone CI runs of this work. The last line of
+runs six testbenches one after another. The first five took 14 minutes, and the
+model testbench adds about 2 minutes at tt. `make test`
+took 22 to 24 minutes on eight cores in the clean-clone CI runs before the model
+testbench was added. The model testbench takes 1.5 to 2.8 CPU-minutes at each
+corner, and the second entry of planted fault 1 runs it once more at each
+corner. `make test` has not been timed again since. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.
