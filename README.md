@@ -131,6 +131,9 @@ Two longer records are kept outside CI. `make crossings` runs trim, thd, stab
 and startup at the nine crossing corners of benches/crossings.toml, and
 `make mismatch` runs trim and thd over 30 mismatch samples at tt. Both write
 their logs under build/, and their results are in doc/corners.md.
+`make model-thd` records the BP distortion of the model against tone and DC at
+the four corners, and `make model-crossings` runs the model testbench at the
+nine crossings. Their results are in doc/model_records.md.
 
 The project needs `signoff`, the sign-off command of this machine, as well as
 ngspice 45, OpenVAF for the Verilog-A model (`make model`) and the IHP SG13G2
