@@ -178,7 +178,8 @@ datasheet stay open until those parts are built.
        Z2. Two operating points 10 mV either side give g_m R_Z as the change of
        the op1 current over the change of the source current.
      - zgain.gm_rz at tt, slow and fast in ``signoff/ccta.toml``. The model's
-       extraction is not built yet.
+       extraction holds Z the same way, and at tt its g_m R_Z of U2 (5.23e5 at
+       code 6) agrees with zgain (5.20e5) within 1% (``doc/model.md``).
    * - R13
      - serious
      - A configuration of kind analog that lists cells without layout judges
@@ -192,6 +193,8 @@ datasheet stay open until those parts are built.
        30 minutes.
      - thd finds its code by bisection over about six codes. stab sweeps the
        code only at the pair-input break of U3, the one loop through a pair.
+       The model testbench compares with the transistor biquad at the reset
+       code only.
      - the wall time of ``.ci/run`` on a clean clone, stated in the README.
    * - R15
      - serious
@@ -220,12 +223,13 @@ datasheet stay open until those parts are built.
      - A model copy with a single lag pole cannot follow the net lead measured
        at slow.
      - The model fits the copy's phase with a pole and a zero.
-     - Not built yet, listed in ``signoff/pending`` with the model rows.
+     - model.floor_err_db at every corner, and the model's Q against the
+       transistors at the reset code (``doc/model.md``).
    * - R19
      - minor
      - A signed floor error could meet its lone maximum only by being negative.
      - floor_err_db is the magnitude of the worse error.
-     - Not built yet, listed in ``signoff/pending`` with the model rows.
+     - model.floor_err_db at every corner.
    * - R20
      - minor
      - signoff marks a figure schematic while any of its cells is, so the

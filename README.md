@@ -54,9 +54,12 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 
 The table below gives the least and greatest figure of each row over the four
 locked corners (tt, slow, fast and cold), from one clean-clone run of .ci/run on
-revision 3587428, whose circuit is the one on main. U1 and U2 ran on the
-extracted netlist of the drawn ccta. ccta_in, bias and tune_dac ran on their
-schematics with estimated wire loads.
+revision b4f10df, whose circuit is the one on main. That run ended in SIGNOFF
+PASS for both signoff/ccta.toml and signoff/pilot_bpf.toml. U1 and U2 ran on the
+extracted netlist of the drawn ccta, thd loaded its code through the
+synthesised tune_reg on the kit's standard-cell SPICE, and ccta_in, bias and
+tune_dac ran on their schematics with estimated wire loads. The datasheet
+(doc/datasheet.md) gives every row with its corners.
 
 | Figure | Limit | Least | Greatest | Worst corner |
 |---|---|---|---|---|
@@ -72,12 +75,21 @@ schematics with estimated wire loads.
 | Start-up settling | at most 20 us | 1.1 us | 5.5 us | slow |
 | LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.28 dB | +0.30 dB | tt |
 | g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
+| BP floor of the Verilog-A model at 100 Hz, worst of 16 codes | at most -60 dB | -85.7 dB | -82.0 dB | slow |
+| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.07 dB | 0.13 dB | cold |
+| tune_reg testbench failures and unknowns after reset (Icarus) | 0 | 0 | 0 | one run |
+| tune_reg setup and hold slack at 50 MHz, slow and fast, 5% derate | at least 0 ns | 0.19 ns (hold) | 15.25 ns (setup) | one run |
+| tune_reg router and KLayout DRC violations | 0 | 0 | 0 | one run |
 
 The LP gain spread is held by the 7 um by 1.4 um NMOS mirror family
 (doc/notes/ccta-lp-gain-mismatch.md). At tt with 2 uA of input DC, trim gave
 output DC currents of -0.06 uA (hp), -0.06 uA (bp) and +1.90 uA (lp, against
 2.25 uA from the pre-cancel). The crossings and the mismatch record are in
-doc/corners.md, and they ran before the NMOS mirror family was enlarged.
+doc/corners.md, and most of them ran before the NMOS mirror family was
+enlarged. The model and its records are described in doc/model.md and
+doc/model_records.md. Two records outside CI miss and stay in signoff/pending:
+Q under mismatch at tt falls to 0.879 in one of 30 samples, and the model
+testbench at the ss_cold_bcs crossing stops in the block testbench of U3.
 
 The project's own script for LU.b and the wide-metal spacing rules is not
 written. Both rules are in the kit's KLayout deck that the drc check of
@@ -137,12 +149,10 @@ $PDK_ROOT. The tuning register needs
 Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under
 $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
-runs six testbenches one after another. The first five took 14 minutes, and the
-model testbench adds about 2 minutes at tt. `make test`
-took 22 to 24 minutes on eight cores in the clean-clone CI runs before the model
-testbench was added. The model testbench takes 1.5 to 2.8 CPU-minutes at each
-corner, and the second entry of planted fault 1 runs it once more at each
-corner. `make test` has not been timed again since. The last line of
+runs six testbenches one after another at tt, the first five in 14 minutes
+before tune_reg drove thd and the model testbench in about 2 minutes more.
+`make test` took 29.3 minutes (1757 s) on eight cores in the clean-clone CI run
+of revision b4f10df, part of it beside another simulation run. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.
