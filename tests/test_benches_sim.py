@@ -9,15 +9,6 @@ import pytest
 from benches import sim
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
-                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
-                       "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2"}.items():
-        monkeypatch.setenv(key, value)
-    return sim.Corner()
-
-
 # ---- code pins ---------------------------------------------------------------
 
 def test_code_bits_lsb_first():
