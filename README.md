@@ -116,7 +116,9 @@ not part of CI, and their values belong to the block as it stood then.
 
 The lag of each integrator is measured from its own X current, so the lag of
 U2 excludes the lead that the Miller current of U1 gives its copy. No lead
-resistor is fitted with the integrating capacitor, because Q stays between 0.93 and 0.98 without one.
+resistor is fitted with the integrating capacitor, because Q stayed between
+0.93 and 0.98 on the first cut without one, and between 0.950 and 1.055 in the
+clean-clone CI run of revision b4f10df.
 
 The HP output rises by about 4 dB between 10 MHz and 20 MHz, above the band of
 interest, from the peaking of the X-to-Z copies above their X loop bandwidth.
@@ -149,8 +151,10 @@ $PDK_ROOT. The tuning register needs
 Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under
 $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
-runs six testbenches one after another at tt, the first five in 14 minutes
-before tune_reg drove thd and the model testbench in about 2 minutes more.
+runs six testbenches one after another at tt. The first five took 14 minutes
+before tune_reg drove thd, and `make sim` has not been timed since. The model
+testbench used 115 s of ngspice CPU time at tt in the clean-clone CI run of
+revision b4f10df.
 `make test` took 29.3 minutes (1757 s) on eight cores in the clean-clone CI run
 of revision b4f10df, part of it beside another simulation run. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN

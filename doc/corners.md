@@ -90,8 +90,8 @@ bias was already inside its band at the end of the ramp.
 At ff_hot_low the search ends on code 0, the lowest code, with -3.27 %. This is
 the smallest f0 margin of the crossings, and a crossing any faster would find no
 lower code. The NMOS mirror family of the ccta was enlarged after these runs
-(revision 8c16075), and only trim at ff_hot_low was run again on it, on
-revision 3587428: code 0, -2.89 %, Q 0.960 and a BP floor of -85.6 dB. The other
+(revision 8c16075), and only trim at ff_hot_low was run again on it, on a
+clone of revision bc2e32e carrying the circuit of revision 3587428: code 0, -2.89 %, Q 0.960 and a BP floor of -85.6 dB. The other
 crossings were not run again.
 
 ## 4 THD at the locked cold and fast corners
