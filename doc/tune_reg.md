@@ -88,9 +88,8 @@ The flow bench (benches/flow.py) runs the stock ORFS flow on tune_reg, reads
 the worst setup and hold slack of each Liberty corner from
 flow/tune_reg/corner_slack.tcl, checks them against the flow's own metrics,
 and adds the router's violations to the markers of the KLayout DRC of the final
-GDS. The results of `signoff sim signoff/pilot_bpf.toml logic` and
-`signoff sim signoff/pilot_bpf.toml flow` on this revision are given in the
-following table.
+GDS. The results of both benches in the clean-clone CI run of revision b4f10df are
+given in the following table.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -100,11 +99,12 @@ following table.
 | flow.hold_slack_ns | at least 0 ns | 0.454 ns (slow), 0.187 ns (fast) |
 | flow.violations | at most 0 | 0 (router 0, KLayout 0) |
 
-The logic bench takes about 1 s, and the flow bench takes 85 s of wall time
-with two OpenROAD threads.
+The logic bench takes about 1 s, and the flow bench took 92 s of wall time with
+two OpenROAD threads in that run.
 
 Planted fault 4 (tests/faults/tune_reg_reset_value.patch) sets the reset value
-to 7. The logic testbench then gave 953 failures and no unknown.
+to 7. In a patched copy the logic testbench gave 953 failures and no unknown,
+and the faults check of the same CI run caught it.
 
 ## 5 Layout flow
 
