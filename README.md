@@ -156,7 +156,10 @@ before tune_reg drove thd, and `make sim` has not been timed since. The model
 testbench used 115 s of ngspice CPU time at tt in the clean-clone CI run of
 revision b4f10df.
 `make test` took 29.3 minutes (1757 s) on eight cores in the clean-clone CI run
-of revision b4f10df, part of it beside another simulation run. The last line of
+of revision b4f10df, part of it beside another simulation run, and 30.9 minutes
+(1855 s) in the clean-clone CI run of revision d44859e on an otherwise idle
+machine. The second is over the 30 minutes that CI aims at, and is listed in
+signoff/pending. Both runs ended in SIGNOFF PASS. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.
