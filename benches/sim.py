@@ -8,6 +8,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +24,11 @@ ASSEMBLY = ROOT / "spice" / "pilot_bpf.spice"
 REGISTER = ROOT / "build" / "logic" / "tune_reg.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NGSPICE_SECONDS = 1800
+# ngspice runs of one bench side by side, each on one thread. signoff runs
+# several benches at once, so this only fills cores that would stand idle
+# at the end of a stage.
+WORKERS = 4
+_LOCK = threading.Lock()
 
 # ---- running-state limits ----------------------------------------------------
 BIAS_DROP_RANGE = (0.05, 0.40)     # V across the beta-multiplier resistor
@@ -159,9 +166,10 @@ def _ngspice(corner, name, text):
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
-    if not init.exists():
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(kit, init)
+    with _LOCK:
+        if not init.exists():
+            kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+            shutil.copy(kit, init)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -186,6 +194,16 @@ def run(corner, name, text):
     if code != 0:
         raise BenchError(f"{name}: ngspice exit {code}; see {name}.log")
     return log
+
+
+def each(function, items, workers=WORKERS):
+    """function over items, with up to workers ngspice runs side by side.
+
+    Results come back in the order of items; the first failure is raised.
+    """
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(items)))) as pool:
+        return list(pool.map(function, items))
 
 
 def control(*commands):
@@ -225,24 +243,39 @@ def _node_values(path):
     return values
 
 
-# Settings of the transient operating point (step, stop, ramp), tried in turn.
-# Each is a different path to the same state; the first that finishes seeds
-# the DC solution, which is then checked on its own.
-SEED_SETTINGS = (("2n", "6u", "3u"), ("1n", "5u", "2u"), ("0.5n", "5u", "2u"), ("1n", "8u", "4u"))
+# Settings of the transient operating point, tried in turn: the optran
+# switches (initial Newton, gmin stepping, source stepping), then step, stop
+# and supply ramp. Each is a different path to the same state; the first that
+# finishes seeds the DC solution, which is then checked on its own. The first
+# goes straight to the transient: from zero, Newton, gmin stepping and source
+# stepping all fail on this circuit and took half of the seed's time (65 s
+# against 124 s for the cold corner's seed, same state within 3 mV).
+SEED_SETTINGS = (("0 0 0", "2n", "6u", "3u"), ("1 1 1", "2n", "6u", "3u"),
+                 ("1 1 1", "1n", "5u", "2u"), ("1 1 1", "0.5n", "5u", "2u"),
+                 ("1 1 1", "1n", "8u", "4u"))
+_STATE_LOCKS = {}
 
 
 def _settled_state(corner, code, idc, load=None):
     """Node voltages from a ramped transient operating point at one code."""
     name = f"state_c{code}_i{idc * 1e6:g}" + ("_reg" if load else "")
+    with _LOCK:
+        lock = _STATE_LOCKS.setdefault(name, threading.Lock())
+    # Runs side by side that need the same state wait for the one that makes it.
+    with lock:
+        return _make_state(corner, code, idc, load, name)
+
+
+def _make_state(corner, code, idc, load, name):
     table = corner.folder / f"{name}.txt"
     if table.exists():
         return _node_values(table)
     # The transient operating point is asked for here on purpose: Newton
     # alone does not find the DC state of this high-gain loop from zero.
     # Its result only seeds the .nodeset of the real DC solution.
-    for attempt, (step, stop, ramp) in enumerate(SEED_SETTINGS):
+    for attempt, (switches, step, stop, ramp) in enumerate(SEED_SETTINGS):
         text = "* pilot_bpf settled state\n" + fixture(corner, code=code, idc=idc, load=load) + control(
-            f"optran 1 1 1 {step} {stop} {ramp}", "op", f"print all > {table.name}")
+            f"optran {switches} {step} {stop} {ramp}", "op", f"print all > {table.name}")
         log = run_permissive(corner, f"{name}_try{attempt}", text)
         # Newton may also find the state by itself, with or without gmin steps.
         settled = "Transient op finished successfully" in log or not re.search(
@@ -265,10 +298,13 @@ def nodeset(corner, code, idc=2e-6, load=None):
     """
     if load and code != RESET_CODE:
         raise BenchError("tune_reg starts at the reset code")
-    base = _settled_state(corner, RESET_CODE, idc, load)
     bits = code_bits(code)
     base_bits = code_bits(RESET_CODE)
-    flipped = _settled_state(corner, RESET_CODE ^ 15, idc) if bits != base_bits else base
+    if bits == base_bits:
+        base = flipped = _settled_state(corner, RESET_CODE, idc, load)
+    else:
+        base, flipped = each(lambda args: _settled_state(corner, *args),
+                             [(RESET_CODE, idc, load), (RESET_CODE ^ 15, idc, None)])
     entries = []
     for node, value in base.items():
         match = BIT_NODE.search(node)

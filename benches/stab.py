@@ -92,11 +92,15 @@ CODE_SWEEP = ("u3_z", (0, 15))
 
 
 def body(corner):
-    nodes = sim.nodeset(corner, sim.RESET_CODE)
-    margins = {name: loop_gain(corner, name, nodes) for name in LOOPS}
     name, codes = CODE_SWEEP
+    # The seeds of every code are made first, side by side.
+    seeds = dict(zip((sim.RESET_CODE, *codes),
+                     sim.each(lambda code: sim.nodeset(corner, code), (sim.RESET_CODE, *codes))))
+    nodes = seeds[sim.RESET_CODE]
+    # Each loop has its own copy of the assembly, so the loops run side by side.
+    margins = dict(zip(LOOPS, sim.each(lambda name: loop_gain(corner, name, nodes), LOOPS)))
     for code in codes:
-        margins[f"{name}_c{code}"] = loop_gain(corner, name, sim.nodeset(corner, code), code)
+        margins[f"{name}_c{code}"] = loop_gain(corner, name, seeds[code], code)
     for name, margin in margins.items():
         sim.say(f"pm_{name}_deg", margin)
     sim.say("pm_deg", min(margins.values()))

@@ -60,6 +60,38 @@ def running_current(corner, path, nodes):
     return i_run
 
 
+def settle(corner, path, i_run, case):
+    """Settling time of iref after one start, in seconds."""
+    ramp = CASES[case]
+    if ramp is None:
+        supply = "dc {vdd}"
+        start = 0.0
+        hold = (f".ic v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.vbp)={corner.vdd:g} "
+                f"v(xdut.vcp)={corner.vdd:g}\n")
+    else:
+        supply = f"pwl(0 0 {ramp:g} {{vdd}})"
+        start = ramp
+        hold = ""
+    stop = start + RUN_AFTER
+    # The default tolerances stall where the U3 pair takes its tail
+    # current; each of these tighter settings carries the run through.
+    for attempt, (options, step, slow_step) in enumerate(TIGHTER):
+        text = f"* pilot_bpf start-up, {case}\n" + sim.fixture(
+            corner, assembly=path, extra=hold, options=options).replace(
+            "Vdd    vdd   0  {vdd}", f"Vdd    vdd   0  {supply}") + sim.control(
+            f"tran {step:g} {stop:g} 0 {20e-9 if ramp is None or ramp < 1e-5 else slow_step:g} uic",
+            f"wrdata start_{case}.txt i(v.xdut.vam_iref)")
+        try:
+            sim.run(corner, f"start_{case}_try{attempt}", text)
+            break
+        except sim.BenchError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(TIGHTER) - 1:
+                raise
+    data = sim.read(corner, f"start_{case}.txt", ["time", "i(v.xdut.vam_iref)"])
+    start = max(start, float(data["time"][0]))
+    return settle_time(data["time"], data["i(v.xdut.vam_iref)"], i_run, start)
+
+
 def body(corner):
     path = assembly(corner)
     nodes = sim.nodeset(corner, sim.RESET_CODE)
@@ -69,37 +101,11 @@ def body(corner):
         sim.say("t_us", RUN_AFTER * 1e6)
         return
 
-    worst = 0.0
-    for case, ramp in CASES.items():
-        if ramp is None:
-            supply = "dc {vdd}"
-            start = 0.0
-            hold = (f".ic v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.vbp)={corner.vdd:g} "
-                    f"v(xdut.vcp)={corner.vdd:g}\n")
-        else:
-            supply = f"pwl(0 0 {ramp:g} {{vdd}})"
-            start = ramp
-            hold = ""
-        stop = start + RUN_AFTER
-        # The default tolerances stall where the U3 pair takes its tail
-        # current; each of these tighter settings carries the run through.
-        for attempt, (options, step, slow_step) in enumerate(TIGHTER):
-            text = f"* pilot_bpf start-up, {case}\n" + sim.fixture(
-                corner, assembly=path, extra=hold, options=options).replace(
-                "Vdd    vdd   0  {vdd}", f"Vdd    vdd   0  {supply}") + sim.control(
-                f"tran {step:g} {stop:g} 0 {20e-9 if ramp is None or ramp < 1e-5 else slow_step:g} uic",
-                f"wrdata start_{case}.txt i(v.xdut.vam_iref)")
-            try:
-                sim.run(corner, f"start_{case}_try{attempt}", text)
-                break
-            except sim.BenchError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(TIGHTER) - 1:
-                    raise
-        data = sim.read(corner, f"start_{case}.txt", ["time", "i(v.xdut.vam_iref)"])
-        start = max(start, float(data["time"][0]))
-        settle = settle_time(data["time"], data["i(v.xdut.vam_iref)"], i_run, start)
-        sim.say(f"t_{case}_us", settle * 1e6)
-        worst = max(worst, settle)
+    # The three starts are independent runs, made side by side.
+    times = sim.each(lambda case: settle(corner, path, i_run, case), CASES)
+    for case, time in zip(CASES, times):
+        sim.say(f"t_{case}_us", time * 1e6)
+    worst = max(times)
     sim.say("t_us", worst * 1e6)
 
 

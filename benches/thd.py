@@ -39,8 +39,7 @@ def tone_run(corner, code, idc):
 
 def body(corner):
     code, error = trim.bisect(corner)
-    low = tone_run(corner, code, 2e-6)
-    high = tone_run(corner, code, 3e-6)
+    low, high = sim.each(lambda idc: tone_run(corner, code, idc), (2e-6, 3e-6))
     thd_low = thd_dbc(low)
     thd_high = thd_dbc(high)
 

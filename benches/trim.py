@@ -32,8 +32,7 @@ def response(corner, code, idc=2e-6):
 def search(corner):
     """f0 of every code; returns the chosen code, its error and all results."""
     results = {}
-    for code in range(16):
-        data, state = response(corner, code)
+    for code, (data, state) in enumerate(sim.each(lambda c: response(corner, c), range(16))):
         results[code] = (bandpass(data["frequency"], data["i(vlbp)"]), data, state)
     code, error = nearest_code({c: r[0]["f0_hz"] for c, r in results.items()}, TARGET_HZ)
     return code, error, results

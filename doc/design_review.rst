@@ -194,7 +194,9 @@ datasheet stay open until those parts are built.
      - thd finds its code by bisection over about six codes. stab sweeps the
        code only at the pair-input break of U3, the one loop through a pair.
        The model testbench compares with the transistor biquad at the reset
-       code only.
+       code only. The seed of the DC state goes straight to the transient
+       operating point, and each testbench runs its independent decks side
+       by side (``doc/notes/ci-wall-time.md``).
      - the wall time of ``.ci/run`` on a clean clone, stated in the README.
    * - R15
      - serious

@@ -627,9 +627,8 @@ def settled_seed(corner, name, deck):
     """Seed from a transient operating point of a block deck that Newton lost."""
     head = deck.split(".control")[0]
     table = corner.folder / f"{name}_settled.txt"
-    step, stop, ramp = sim.SEED_SETTINGS[0]
     sim.run_permissive(corner, f"{name}_settle", head + sim.control(
-        f"optran 1 1 1 {step} {stop} {ramp}", "op", f"print all > {table.name}"))
+        "optran 1 1 1 2n 6u 3u", "op", f"print all > {table.name}"))
     if not table.exists():
         raise sim.BenchError(f"{name}: no transient operating point to seed it")
     values = sim._node_values(table)

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import os
+import re
+import time
 
 import pytest
 
@@ -87,6 +89,58 @@ def test_node_values_garbled(tmp_path):
     table.write_text("")
     with pytest.raises(sim.BenchError):
         sim._node_values(table)
+
+
+def test_seed_goes_straight_to_the_transient_first():
+    switches, step, stop, ramp = sim.SEED_SETTINGS[0]
+    assert switches == "0 0 0" and (step, stop, ramp) == ("2n", "6u", "3u")
+    assert all(setting[0] == "1 1 1" for setting in sim.SEED_SETTINGS[1:])
+
+
+def test_state_is_made_once_for_runs_side_by_side(corner, monkeypatch):
+    made = []
+
+    def fake(corner, name, text):
+        made.append(name)
+        time.sleep(0.05)
+        table = re.search(r"print all > (\S+)", text).group(1)
+        (corner.folder / table).write_text("xdut.z1 = 1.5\n")
+        return "Transient op finished successfully"
+
+    monkeypatch.setattr(sim, "run_permissive", fake)
+    monkeypatch.setattr(sim, "_STATE_LOCKS", {})
+    values = sim.each(lambda _: sim._settled_state(corner, 6, 2e-6), range(4))
+    assert values == [{"xdut.z1": 1.5}] * 4
+    assert made == ["state_c6_i2_try0"]
+
+
+def test_state_tries_the_next_setting(corner, monkeypatch):
+    tried = []
+
+    def fake(corner, name, text):
+        tried.append(re.search(r"optran .*", text).group(0))
+        if len(tried) == 2:
+            table = re.search(r"print all > (\S+)", text).group(1)
+            (corner.folder / table).write_text("xdut.z1 = 1.5\n")
+            return "Transient op finished successfully"
+        return "Error: transient op failed"
+
+    monkeypatch.setattr(sim, "run_permissive", fake)
+    monkeypatch.setattr(sim, "_STATE_LOCKS", {})
+    assert sim._settled_state(corner, 9, 2e-6) == {"xdut.z1": 1.5}
+    assert tried == ["optran 0 0 0 2n 6u 3u", "optran 1 1 1 2n 6u 3u"]
+
+
+def test_each_keeps_order_and_raises():
+    assert sim.each(lambda x: (time.sleep(0.01 * (4 - x)), x)[1], range(4)) == [0, 1, 2, 3]
+
+    def fail(x):
+        if x == 2:
+            raise sim.BenchError("run 2 failed")
+        return x
+
+    with pytest.raises(sim.BenchError, match="run 2"):
+        sim.each(fail, range(4))
 
 
 @pytest.mark.parametrize("node, bit", [
