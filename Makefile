@@ -76,7 +76,8 @@ signoff: gds logic model
 # Each run empties its output folder, so the folder is copied beside the log
 # before the next corner. A miss or a crashed run fails the target once every
 # run has ended. JOBS bounds the mismatch samples run side by side, because
-# signoff would otherwise take every core.
+# signoff would otherwise take every core; each sample of trim or thd itself
+# runs up to four ngspice runs at once.
 crossings: gds logic model
 	@mkdir -p build/crossings
 	@failed=0; \

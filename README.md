@@ -54,7 +54,7 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 
 The table below gives the least and greatest figure of each row over the four
 locked corners (tt, slow, fast and cold), from one clean-clone run of .ci/run on
-revision b4f10df, whose circuit is the one on main. That run ended in SIGNOFF
+revision 23c1c01, whose circuit is the one on main. That run ended in SIGNOFF
 PASS for both signoff/ccta.toml and signoff/pilot_bpf.toml. U1 and U2 ran on the
 extracted netlist of the drawn ccta, thd loaded its code through the
 synthesised tune_reg on the kit's standard-cell SPICE, and ccta_in, bias and
@@ -76,7 +76,7 @@ tune_dac ran on their schematics with estimated wire loads. The datasheet
 | LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.28 dB | +0.30 dB | tt |
 | g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
 | BP floor of the Verilog-A model at 100 Hz, worst of 16 codes | at most -60 dB | -85.7 dB | -82.0 dB | slow |
-| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.07 dB | 0.13 dB | cold |
+| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.06 dB | 0.13 dB | cold |
 | tune_reg testbench failures and unknowns after reset (Icarus) | 0 | 0 | 0 | one run |
 | tune_reg setup and hold slack at 50 MHz, slow and fast, 5% derate | at least 0 ns | 0.19 ns (hold) | 15.25 ns (setup) | one run |
 | tune_reg router and KLayout DRC violations | 0 | 0 | 0 | one run |
@@ -153,13 +153,15 @@ $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
 runs six testbenches one after another at tt. The first five took 14 minutes
 before tune_reg drove thd, and `make sim` has not been timed since. The model
-testbench used 115 s of ngspice CPU time at tt in the clean-clone CI run of
-revision b4f10df.
-`make test` took 29.3 minutes (1757 s) on eight cores in the clean-clone CI run
-of revision b4f10df, part of it beside another simulation run, and 30.9 minutes
-(1855 s) in the clean-clone CI run of revision d44859e on an otherwise idle
-machine. The second is over the 30 minutes that CI aims at, and is listed in
-signoff/pending. Both runs ended in SIGNOFF PASS. The last line of
+testbench used 100 s of ngspice CPU time at tt in the clean-clone CI run of
+revision 23c1c01.
+`make test` took 22.7 minutes (1359 s) on eight cores in the clean-clone CI run
+of revision 23c1c01 on an otherwise idle machine, and ended in SIGNOFF PASS for
+both configurations. Its spec stage took 868 s and its faults stage 328 s. The
+run of revision d44859e had taken 30.9 minutes (1855 s), and the seeds of the
+DC state and the testbenches' own runs side by side were then changed
+(doc/notes/ci-wall-time.md). Each testbench runs up to four ngspice runs at
+once, each on one thread. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.

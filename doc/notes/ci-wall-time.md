@@ -31,3 +31,10 @@ The CI runs beside several testbenches, so these are not its times. The model
 testbench gave a floor error of 0.1273 dB, against 0.1270 dB, because the
 transistor DC state of its comparison starts from a seed a few millivolts
 away. lp at tt gave -0.28 dB to +0.30 dB at 3 sigma, as before.
+
+The clean-clone `.ci/run` of revision 23c1c01, with these changes, took 1359 s
+on an otherwise idle machine and ended in SIGNOFF PASS for both configurations.
+Its spec stage took 868 s and its faults stage 328 s. thd was still the
+longest path of the spec stage (485 s to 596 s a corner, started after trim and
+the 30 samples of lp), with its seeds, its register seeds and its two tones
+each taking two to three times their time on an idle machine.
