@@ -73,3 +73,18 @@ then failed again with a singular matrix at an internal node of the rppd
 resistor XRc. Both decks converged when run again by hand outside signoff, from copies of
 the same files, with the same ngspice and the same ngspice start-up files, in
 4 s to 22 s. The cause is not found, and the crossing has no figure.
+
+A third run at ss_cold_bcs, `signoff sim benches/crossings.toml model --corner
+ss_cold_bcs` on revision 174678d, after the seeds of the DC state were changed
+to go straight to the transient operating point, passed the block testbench of
+U3 at code 0 and stopped at code 6. Its fallback seed, the transient operating
+point of that deck, finished, and the deck failed again at its first DC sweep.
+Run by hand from copies of its files, the deck failed the same way every time,
+and these changes did not make it converge: the first DC sweep moved behind
+the second (then the second failed, and the first passed from where it had
+stopped), the Z sweep run backwards, an operating point at reltol=1e-4 before
+the sweeps, itl1=1000 with itl2=500, gmin=1e-15, a transient operating point
+of 2 us with a 1 ns step, and a seed taken from an operating point of the same
+deck at reltol=1e-4. Whichever DC analysis comes first fails, under the
+deck's reltol=1e-6, abstol=1e-15 and vntol=1e-9, and the later ones pass.
+The cause is not found, and the crossing still has no figure.
