@@ -25,8 +25,8 @@ REGISTER = ROOT / "build" / "logic" / "tune_reg.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NGSPICE_SECONDS = 1800
 # ngspice runs of one bench side by side, each on one thread. signoff runs
-# several benches at once, so this only fills cores that would stand idle
-# at the end of a stage.
+# several benches at once as well, so this mostly shortens the end of a
+# stage, where few benches are left.
 WORKERS = 4
 _LOCK = threading.Lock()
 
