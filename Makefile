@@ -73,21 +73,18 @@ signoff: gds logic model
 	@cat signoff/pending
 
 # ---- corner crossings and mismatch -------------------------------------------
-# Each run empties its output folder, so the folder is copied beside the log
-# before the next corner. A miss or a crashed run fails the target once every
-# run has ended. JOBS bounds the mismatch samples run side by side, because
-# signoff would otherwise take every core; each sample of trim or thd itself
-# runs up to four ngspice runs at once.
+# Each run is kept by benches/record.sh beside its log. A miss or a crashed run
+# fails the target once every run has ended. JOBS bounds the mismatch samples
+# run side by side, because signoff would otherwise take every core; each
+# sample of trim or thd itself runs up to four ngspice runs at once.
+RECORD := benches/record.sh
+
 crossings: gds logic model
 	@mkdir -p build/crossings
 	@failed=0; \
 	for bench in $(SHORTEST); do \
 	  for corner in $(CORNERS); do \
-	    stem=build/crossings/$${bench}_$$corner; start=$$(date +%s); \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $$stem.log 2>&1 || failed=1; \
-	    echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
-	    rm -rf $$stem.run; cp -r build/signoff/crossings.sim.$$bench $$stem.run; \
-	    grep -E "^$$bench |^row |wall" $$stem.log; \
+	    $(RECORD) $(CROSSINGS) $$bench $$corner build/crossings/$${bench}_$$corner || failed=1; \
 	  done; \
 	done; \
 	exit $$failed
@@ -96,40 +93,23 @@ mismatch: gds logic model
 	@mkdir -p build/mismatch
 	@failed=0; \
 	for bench in trim thd; do \
-	  stem=build/mismatch/$$bench; start=$$(date +%s); \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples $(SAMPLES) -j $(JOBS) > $$stem.log 2>&1 || failed=1; \
-	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
-	  rm -rf $$stem.run; cp -r build/signoff/pilot_bpf.sim.$$bench $$stem.run; \
-	  grep -E "^$$bench |^row |wall" $$stem.log; \
+	  $(RECORD) $(CONFIG) $$bench tt build/mismatch/$$bench --samples $(SAMPLES) -j $(JOBS) || failed=1; \
 	done; \
 	exit $$failed
 
 # ---- model records -----------------------------------------------------------
-# Same pattern as crossings: each run's folder is kept beside its log, and a
-# failed run fails the target once every run has ended.
+# $(call each_corner,CONFIG,BENCH,CORNERS,STEM PREFIX): one recorded run at each
+# corner, failing once every run has ended if any failed.
+each_corner = failed=0; for corner in $(3); do \
+  $(RECORD) $(1) $(2) $$corner $(4)$$corner || failed=1; done; exit $$failed
+
 model-thd: gds model
 	@mkdir -p build/records
-	@failed=0; \
-	for corner in $(LOCKED); do \
-	  stem=build/records/model_thd_$$corner; start=$$(date +%s); \
-	  signoff sim $(RECORDS) model_thd --corner $$corner > $$stem.log 2>&1 || failed=1; \
-	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
-	  rm -rf $$stem.run; cp -r build/signoff/records.sim.model_thd $$stem.run; \
-	  grep -E "^model_thd |^row |wall" $$stem.log; \
-	done; \
-	exit $$failed
+	@$(call each_corner,$(RECORDS),model_thd,$(LOCKED),build/records/model_thd_)
 
 model-crossings: gds model
 	@mkdir -p build/records
-	@failed=0; \
-	for corner in $(CORNERS); do \
-	  stem=build/records/model_$$corner; start=$$(date +%s); \
-	  signoff sim $(CROSSINGS) model --corner $$corner > $$stem.log 2>&1 || failed=1; \
-	  echo "wall $$(( $$(date +%s) - start )) s" >> $$stem.log; \
-	  rm -rf $$stem.run; cp -r build/signoff/crossings.sim.model $$stem.run; \
-	  grep -E "^model |^row |wall" $$stem.log; \
-	done; \
-	exit $$failed
+	@$(call each_corner,$(CROSSINGS),model,$(CORNERS),build/records/model_)
 
 model-records: model-thd model-crossings
 

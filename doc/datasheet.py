@@ -63,7 +63,7 @@ def rows_of(files):
 def values_of(config):
     path = RUNS / config / "spec" / "values.csv"
     if not path.exists():
-        raise SheetError(f"{path.relative_to(ROOT)} is missing; run signoff first")
+        raise SheetError(f"{path} is missing; run signoff first")
     values = {}
     with path.open() as file:
         for record in csv.DictReader(file):
@@ -80,7 +80,7 @@ def printed(config, bench, corner):
     """Every 'name = number' line that one testbench printed at one corner."""
     path = RUNS / config / "spec" / bench / corner / "command.log"
     if not path.exists():
-        raise SheetError(f"{path.relative_to(ROOT)} is missing")
+        raise SheetError(f"{path} is missing")
     figures = {}
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
@@ -160,9 +160,8 @@ def number(text, params):
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", text)
     if match:
         return float(match.group(1)) * SCALE[match.group(2)]
-    names = {key: value for key, value in params.items()}
     try:
-        return float(eval(text, {"__builtins__": {}, "floor": lambda x: float(int(x))}, names))
+        return float(eval(text, {"__builtins__": {}, "floor": lambda x: float(int(x))}, dict(params)))
     except Exception:
         raise SheetError(f"unreadable size {text!r}") from None
 

@@ -175,7 +175,7 @@ prints.
 | model/ | the Verilog-A CCTA model, its extraction script and the stop-band predictor |
 | rtl/ | tune_reg.sv, the tuning register |
 | flow/ | the OpenROAD flow configuration of tune_reg and its netlist scripts |
-| benches/ | the testbenches (Python commands around ngspice decks and the tune_reg testbench and flow) and benches/blocks/ with the block decks |
+| benches/ | the testbenches (Python commands around ngspice decks and the tune_reg testbench and flow), benches/blocks/ with the block decks, and record.sh, which keeps each run of the records outside CI beside its log |
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |

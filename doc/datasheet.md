@@ -257,4 +257,4 @@ The corner crossings and the mismatch record are in doc/corners.md, and the
 long records on the model in doc/model_records.md. Two records miss and are
 listed in signoff/pending: Q under mismatch at tt falls below 0.9 in one of 30
 samples (0.879), and the model testbench at the ss_cold_bcs crossing stops in
-the block testbench of U3 at code 0.
+the block testbench of U3 (doc/notes/model-record-ss-cold-bcs.md).
