@@ -26,8 +26,9 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 NGSPICE_SECONDS = 1800
 # ngspice runs of one bench side by side, each on one thread. signoff runs
 # several benches at once as well, so this mostly shortens the end of a
-# stage, where few benches are left.
-WORKERS = 4
+# stage, where few benches are left. PILOT_BPF_WORKERS lowers it where other
+# runs share the machine.
+WORKERS = int(os.environ.get("PILOT_BPF_WORKERS", "4"))
 _LOCK = threading.Lock()
 
 # ---- running-state limits ----------------------------------------------------
