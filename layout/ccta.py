@@ -21,7 +21,7 @@ OUT = os.path.join(ROOT, "build/gds/ccta.gds")
 DEVICES = """
 XMe1        n    ead    xs     eas     4     1
 XMe2        n    vg     y      eas     4     1
-XMet        n    eas    vbn    vss     4     2
+XMet        n    eas    vbn    vss     3     2
 XMxnc       n    x      vcn    nx      16    1
 XMxn1       n    nx     vbn    vss     8     2
 XMxn2       n    nx     vbn    vss     8     2
@@ -48,9 +48,9 @@ XMk22       n    k22    d2     vss     7     1.4
 XMk22c      n    pt2    vcn    k22     8     1
 XMel1       p    ead    ead    vdd     4     1
 XMel2       p    vg     ead    vdd     4     1
-XMxp        p    px     vg     vdd     7     0.5
+XMxp        p    px     vg     vdd     20    1.4
 XMxpc       p    x      vcp    px      28    1
-XMzp        p    pz     vg     vdd     7     0.5
+XMzp        p    pz     vg     vdd     20    1.4
 XMzpc       p    z      bpg    pz      14    1
 XMbnf       p    vss    nz     sfn     20    1
 XMbns       p    sfn    vbp    vdd     7     2
@@ -79,7 +79,7 @@ CAPS = [("XCint", "z",    "vss",  47.7,  47.7),
         ("XCc",   "vg",   "vc",   10,    10),
         ("XCbn",  "bno",  "vss",  10,    10),
         ("XCbp",  "vdd",  "bpo",  10,    10)]
-RESISTOR = ("XRc", "vc", "x", 0.5, 19)
+RESISTOR = ("XRc", "vc", "x", 0.5, 70)
 
 PORTS = ("vdd vss y x xs z zr op1 op2 on1 itail vref vbn vcn vbp vcp "
          "bpo bpg bno bng").split()
@@ -111,18 +111,21 @@ ROWS = [
     ("n", [("vss", [(name, 2, 4) for name in
                     ["XMk11c", "XMk21c", "XMn1c", "XMk12c", "XMn2c", "XMk13c", "XMk22c",
                      "XMxn1", "XMzn1", "XMzn2", "XMxn2"]])]),
-    # sink cascodes, PMOS booster, Miller resistor
-    ("n", [("vss", [("XMxnc", 4, 4), ("XMznc", 2, 4), ("XMet", 1, 4), ("XMbps", 1, 4),
-                    ("XMbpl", 1, 4), ("XMbpf", 5, 4), ("XRc", 0, 0)])]),
+    # sink cascodes, PMOS booster
+    ("n", [("vss", [("XMxnc", 4, 4), ("XMznc", 2, 4), ("XMet", 1, 3), ("XMbps", 1, 4),
+                    ("XMbpl", 1, 4), ("XMbpf", 5, 4)])]),
+    # Miller resistor
+    ("n", [("vss", [("XRc", 0, 0)])]),
     # PMOS mirrors of pt1 and pt2, error loads, NMOS booster
     ("p", [("vdd", [dummy(4)]
             + mirrored(["XMp1", "XMs11", "XMp2", "XMs31", "XMs12"], 4)
             + [dummy(4), ("XMel1", 1, 4), ("XMel2", 1, 4), ("XMbns", 2, 3.5),
                ("XMbnl", 2, 3.5), ("XMbpa", 1, 1.2)])]),
-    # mirror cascodes, X and Z sources interleaved, tail
+    # mirror cascodes, X and Z sources in common centroid, tail
     ("p", [("vdd", [(name, 4, 3.5) for name in ["XMp1c", "XMs11c", "XMp2c", "XMs31c", "XMs12c"]]
-            + [("XMxp", 1, 3.5), ("XMzp", 1, 3.5), ("XMzp", 1, 3.5), ("XMxp", 1, 3.5),
-               ("XMtd", 2, 4), ("XMt", 2, 4)])]),
+            + [dummy(5, 1.4)]
+            + [(name, 1, 5) for name in ["XMxp", "XMzp", "XMzp", "XMxp", "XMzp", "XMxp", "XMxp", "XMzp"]]
+            + [dummy(5, 1.4), ("XMtd", 2, 4), ("XMt", 2, 4)])]),
     # source cascodes, transconductor pair, booster follower
     ("p", [("vdd", [("XMxpc", 8, 3.5), ("XMzpc", 4, 3.5)]),
            ("gt", [dummy(2.2)] + mirrored(["XMg1", "XMg2"], 2.2) + [dummy(2.2)]),

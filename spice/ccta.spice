@@ -10,22 +10,22 @@ XMe1   ead   xs    eas   vss   sg13_hv_nmos  w=4u   l=1u
 XMe2   vg    y     eas   vss   sg13_hv_nmos  w=4u   l=1u
 XMel1  ead   ead   vdd   vdd   sg13_hv_pmos  w=4u   l=1u
 XMel2  vg    ead   vdd   vdd   sg13_hv_pmos  w=4u   l=1u
-XMet   eas   vbn   vss   vss   sg13_hv_nmos  w=4u   l=2u    ; 2.5 uA, X loop near 20 MHz
+XMet   eas   vbn   vss   vss   sg13_hv_nmos  w=3u   l=2u    ; 1.9 uA, X loop near 20 MHz
 
 * The Miller current is drawn from X and not copied to Z, which gives the
 * X-to-Z transfer a lead of w Cc / g_m(XMxp), about 0.02 rad at 2 MHz.
 XCc    vg    vc          cap_cmim            w=10u  l=10u   ; 150 fF
-XRc    vc    x     vss   rppd                w=0.5u l=19u   ; 10 kOhm, nulls the Miller zero
+XRc    vc    x     vss   rppd                w=0.5u l=70u   ; 36 kOhm, zero on the vg pole
 
 * ---- X output stage ----------------------------------------------------------
-XMxp   px    vg    vdd   vdd   sg13_hv_pmos  w=7u   l=0.5u  ; short, keeps vg light
+XMxp   px    vg    vdd   vdd   sg13_hv_pmos  w=20u  l=1.4u  ; 28 um2 for k_z, V_ov as at 7u/0.5u
 XMxpc  x     vcp   px    vdd   sg13_hv_pmos  w=28u  l=1u    ng=4  ; two unit cascodes at 10 uA
 XMxnc  x     vcn   nx    vss   sg13_hv_nmos  w=16u  l=1u    ng=2  ; two unit cascodes at 10 uA
 XMxn1  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn2  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- Z copy, regulated cascodes ----------------------------------------------
-XMzp   pz    vg    vdd   vdd   sg13_hv_pmos  w=7u   l=0.5u
+XMzp   pz    vg    vdd   vdd   sg13_hv_pmos  w=20u  l=1.4u
 XMzpc  z     bpg   pz    vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
 XMznc  z     bng   nz    vss   sg13_hv_nmos  w=8u   l=1u
 XMzn1  nz    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
