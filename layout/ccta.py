@@ -48,9 +48,9 @@ XMk22       n    k22    d2     vss     7     1.4
 XMk22c      n    pt2    vcn    k22     8     1
 XMel1       p    ead    ead    vdd     4     1
 XMel2       p    vg     ead    vdd     4     1
-XMxp        p    px     vg     vdd     20    1.4
+XMxp        p    px     vg     vdd     17    1.2
 XMxpc       p    x      vcp    px      28    1
-XMzp        p    pz     vg     vdd     20    1.4
+XMzp        p    pz     vg     vdd     17    1.2
 XMzpc       p    z      bpg    pz      14    1
 XMbnf       p    vss    nz     sfn     20    1
 XMbns       p    sfn    vbp    vdd     7     2
@@ -123,9 +123,9 @@ ROWS = [
                ("XMbnl", 2, 3.5), ("XMbpa", 1, 1.2)])]),
     # mirror cascodes, X and Z sources in common centroid, tail
     ("p", [("vdd", [(name, 4, 3.5) for name in ["XMp1c", "XMs11c", "XMp2c", "XMs31c", "XMs12c"]]
-            + [dummy(5, 1.4)]
-            + [(name, 1, 5) for name in ["XMxp", "XMzp", "XMzp", "XMxp", "XMzp", "XMxp", "XMxp", "XMzp"]]
-            + [dummy(5, 1.4), ("XMtd", 2, 4), ("XMt", 2, 4)])]),
+            + [dummy(4.25, 1.2)]
+            + [(name, 1, 4.25) for name in ["XMxp", "XMzp", "XMzp", "XMxp", "XMzp", "XMxp", "XMxp", "XMzp"]]
+            + [dummy(4.25, 1.2), ("XMtd", 2, 4), ("XMt", 2, 4)])]),
     # source cascodes, transconductor pair, booster follower
     ("p", [("vdd", [("XMxpc", 8, 3.5), ("XMzpc", 4, 3.5)]),
            ("gt", [dummy(2.2)] + mirrored(["XMg1", "XMg2"], 2.2) + [dummy(2.2)]),

@@ -18,14 +18,14 @@ XCc    vg    vc          cap_cmim            w=10u  l=10u   ; 150 fF
 XRc    vc    x     vss   rppd                w=0.5u l=70u   ; 36 kOhm, zero on the vg pole
 
 * ---- X output stage ----------------------------------------------------------
-XMxp   px    vg    vdd   vdd   sg13_hv_pmos  w=20u  l=1.4u  ; 28 um2 for k_z, V_ov as at 7u/0.5u
+XMxp   px    vg    vdd   vdd   sg13_hv_pmos  w=17u  l=1.2u  ; 20 um2 for k_z, V_ov as at 7u/0.5u
 XMxpc  x     vcp   px    vdd   sg13_hv_pmos  w=28u  l=1u    ng=4  ; two unit cascodes at 10 uA
 XMxnc  x     vcn   nx    vss   sg13_hv_nmos  w=16u  l=1u    ng=2  ; two unit cascodes at 10 uA
 XMxn1  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn2  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- Z copy, regulated cascodes ----------------------------------------------
-XMzp   pz    vg    vdd   vdd   sg13_hv_pmos  w=20u  l=1.4u
+XMzp   pz    vg    vdd   vdd   sg13_hv_pmos  w=17u  l=1.2u
 XMzpc  z     bpg   pz    vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
 XMznc  z     bng   nz    vss   sg13_hv_nmos  w=8u   l=1u
 XMzn1  nz    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
