@@ -1,7 +1,7 @@
 # ==============================================================================
-# lp.py  LP DC current gain of one mismatch sample
+# lp.py  LP DC gain and Q of one mismatch sample
 # ==============================================================================
-"""LP gain at 10 Hz at the reset code, for the sample that signoff has drawn."""
+"""LP gain at 10 Hz and BP Q at the reset code, for the sample that signoff has drawn."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import sim  # noqa: E402
-from measure.response import gain_db_at  # noqa: E402
+from measure.response import bandpass, gain_db_at  # noqa: E402
 
 
 def body(corner):
@@ -20,13 +20,16 @@ def body(corner):
     text = "* pilot_bpf lp gain\n" + sim.fixture(
         corner, code=code, idc=2e-6, nodeset=sim.nodeset(corner, code)) + sim.control(
         *sim.state_commands(tag),
-        "ac dec 10 1 1k",
-        f"wrdata {tag}.txt i(vllp)")
+        "ac dec 40 1 100meg",
+        f"wrdata {tag}.txt i(vllp) i(vlbp)")
     sim.run(corner, tag, text)
     sim.check_state(corner, tag)
-    data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vllp)"])
+    data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vllp)", "i(vlbp)"])
+    figures = bandpass(data["frequency"], data["i(vlbp)"])
     sim.say("gain_db", gain_db_at(data["frequency"], data["i(vllp)"], 10.0))
     sim.say("phase_deg", float(np.degrees(np.angle(data["i(vllp)"][0]))))
+    sim.say("q", figures["q"])
+    sim.say("f0_mhz", figures["f0_hz"] / 1e6)
 
 
 if __name__ == "__main__":

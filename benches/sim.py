@@ -77,13 +77,16 @@ def code_bits(code):
 # ---- fixture -----------------------------------------------------------------
 
 def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
-            assembly=ASSEMBLY, nodeset=None, extra="", options="", load=None):
+            assembly=ASSEMBLY, nodeset=None, extra="", options="", load=None,
+            enable=None, photo_supply="vdd"):
     """Deck body: supplies, code drivers, photodiode, loads and the IP.
 
     tone is (amplitude, frequency) for a sine photocurrent in transient runs.
     load is (time, code) for a run in which the synthesised tune_reg drives
     the code pins: it starts in reset, and one rising clock edge at that time
-    loads the code.
+    loads the code. enable is the source of the en pin (high by default).
+    photo_supply is the net of the photodiode's cathode; a net other than vdd
+    gets its own source, so that the IP's own vdd pin current can be read.
     """
     lines = [
         f".include {corner.header}",
@@ -106,6 +109,13 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
         "",
     ]
     lines += register_lines(corner, *load) if load else pin_lines(corner, code)
+    lines += ["* enable pin",
+              f"Ven    sen   0  {enable or 'dc ' + format(corner.vddd, 'g')}",
+              "Ren    sen   en  1k",
+              "Cen    en    0  20f"]
+    if photo_supply != "vdd":
+        lines += ["", "* photodiode supply, apart from the IP's vdd pin",
+                  f"Vpd    {photo_supply}  0  {{vdd}}"]
     if tone:
         amplitude, frequency = tone
         photo = f"dc {idc:g} sin({idc:g} {amplitude:g} {frequency:g})"
@@ -114,11 +124,11 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
     lines += [
         "",
         "* photodiode, cathode at vdd",
-        f"Ipd    vdd   iin  {photo}",
-        "Cpd    vdd   iin  2p",
-        "Rpd    vdd   iin  100meg",
+        f"Ipd    {photo_supply}   iin  {photo}",
+        f"Cpd    {photo_supply}   iin  2p",
+        f"Rpd    {photo_supply}   iin  100meg",
         "",
-        "Xdut   vdd 0 vddd iin hp bp lp code0 code1 code2 code3  pilot_bpf",
+        "Xdut   vdd 0 vddd iin hp bp lp code0 code1 code2 code3 en  pilot_bpf",
         "",
         "* next-stage loads",
     ]

@@ -1,10 +1,12 @@
 # ==============================================================================
-# startup.py  Start-up of the bias from dead states
+# startup.py  Start-up, power-down and wake of the IP
 # ==============================================================================
-"""Running bias current from the DC state, then settling after three starts."""
+"""Running bias from the DC state, settling after three starts, and the en cases."""
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -14,8 +16,19 @@ from measure.startup import settle_time  # noqa: E402
 RUN_AFTER = 50e-6
 I_RUN_RANGE = (2.5e-6, 10e-6)      # iref over the corners, 3.5 to 7.4 uA designed
 
-# vdd ramp time, or None for vdd already up with the bias gates held off.
+# vdd ramp time, or None for vdd already up with the bias gates held off. In
+# the ramps en is high before vdd rises.
 CASES = {"ramp_1us": 1e-6, "ramp_1ms": 1e-3, "zero_state": None}
+
+# ---- power-down and wake -----------------------------------------------------
+EN_FALL = 2e-6                     # s, en falls from the running state
+PD_HOLD = 30e-6                    # s in power-down before the end
+PD_WINDOW = 2e-6                   # s, supply averaged over four tone periods
+PD_CASES = {"pd_lit": 3e-6, "pd_dark": 0.0}   # photocurrent at the end
+TONE = (2e-6, 2.0e6)               # A peak and Hz, on during en falling
+WAKE_AT = 2e-6                     # s, en rises from the power-down state
+Z_BAND = 5e-3                      # V about the running level of each Z node
+EDGE = 1e-9
 # Settings of the start-up transients, tried in turn: extra options, the print
 # step (which sets the first time step) and the largest time step of a slow
 # ramp. The 1 ms ramp at tt with wcs passives stalled near 450 us under the
@@ -34,12 +47,12 @@ def assembly(corner):
 
 
 def running_current(corner, path, nodes):
-    """iref in the DC state, or None where that state is not the running one."""
+    """iref and the Z levels in the DC state, or None where that state is not the running one."""
     tag = "run"
     text = "* pilot_bpf running bias\n" + sim.fixture(corner, nodeset=nodes, assembly=path) + sim.control(
         *sim.state_commands(tag),
         "op",
-        f"wrdata {tag}.txt i(v.xdut.vam_iref)")
+        f"wrdata {tag}.txt i(v.xdut.vam_iref) " + " ".join(f"v({node})" for node in sim.Z_NODES))
     try:
         sim.run(corner, tag, text)
     except sim.BenchError as error:
@@ -47,7 +60,10 @@ def running_current(corner, path, nodes):
         # to; the start-up figure then reports the run length, a failure.
         print(f"note: {error}", flush=True)
         return None
-    i_run = float(sim.read(corner, f"{tag}.txt", ["i(v.xdut.vam_iref)"])["i(v.xdut.vam_iref)"][0])
+    names = ["i(v.xdut.vam_iref)"] + [f"v({node})" for node in sim.Z_NODES]
+    point = sim.read(corner, f"{tag}.txt", names)
+    i_run = float(point["i(v.xdut.vam_iref)"][0])
+    levels = {node: float(point[f"v({node})"][0]) for node in sim.Z_NODES}
     sim.say("i_run_ua", i_run * 1e6)
     try:
         sim.check_state(corner, tag)
@@ -57,7 +73,35 @@ def running_current(corner, path, nodes):
     if not I_RUN_RANGE[0] <= i_run <= I_RUN_RANGE[1]:
         print(f"note: running bias current {i_run * 1e6:.3f} uA is outside its range", flush=True)
         return None
-    return i_run
+    return i_run, levels
+
+
+def transient(corner, name, text_of, stop, slow_step=None):
+    """Run a transient deck under each setting of TIGHTER until one goes through."""
+    # The default tolerances stall where the U3 pair takes its tail
+    # current; each of these tighter settings carries the run through.
+    for attempt, (options, step, slow) in enumerate(TIGHTER):
+        text = text_of(options) + sim.control(
+            f"tran {step:g} {stop:g} 0 {slow if slow_step else 20e-9:g} uic",
+            f"wrdata {name}.txt {PROBES}")
+        try:
+            sim.run(corner, f"{name}_try{attempt}", text)
+            break
+        except sim.BenchError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(TIGHTER) - 1:
+                raise
+    return sim.read(corner, f"{name}.txt", ["time", *PROBE_NAMES])
+
+
+PROBE_NAMES = (["i(v.xdut.vam_iref)", "v(iin)", "v(vdd)", "i(vdd)", "i(vddd)"]
+               + [f"v({node})" for node in sim.Z_NODES])
+PROBES = " ".join(PROBE_NAMES)
+
+
+def zero_state(corner):
+    """Bias gates at their power-down rails, every other node at 0 V."""
+    return (f".ic v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.vbp)={corner.vdd:g} "
+            f"v(xdut.vcp)={corner.vdd:g}\n")
 
 
 def settle(corner, path, i_run, case):
@@ -66,47 +110,112 @@ def settle(corner, path, i_run, case):
     if ramp is None:
         supply = "dc {vdd}"
         start = 0.0
-        hold = (f".ic v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.vbp)={corner.vdd:g} "
-                f"v(xdut.vcp)={corner.vdd:g}\n")
+        hold = zero_state(corner)
     else:
         supply = f"pwl(0 0 {ramp:g} {{vdd}})"
         start = ramp
         hold = ""
-    stop = start + RUN_AFTER
-    # The default tolerances stall where the U3 pair takes its tail
-    # current; each of these tighter settings carries the run through.
-    for attempt, (options, step, slow_step) in enumerate(TIGHTER):
-        text = f"* pilot_bpf start-up, {case}\n" + sim.fixture(
+
+    def text_of(options):
+        return f"* pilot_bpf start-up, {case}\n" + sim.fixture(
             corner, assembly=path, extra=hold, options=options).replace(
-            "Vdd    vdd   0  {vdd}", f"Vdd    vdd   0  {supply}") + sim.control(
-            f"tran {step:g} {stop:g} 0 {20e-9 if ramp is None or ramp < 1e-5 else slow_step:g} uic",
-            f"wrdata start_{case}.txt i(v.xdut.vam_iref)")
-        try:
-            sim.run(corner, f"start_{case}_try{attempt}", text)
-            break
-        except sim.BenchError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(TIGHTER) - 1:
-                raise
-    data = sim.read(corner, f"start_{case}.txt", ["time", "i(v.xdut.vam_iref)"])
+            "Vdd    vdd   0  {vdd}", f"Vdd    vdd   0  {supply}")
+
+    slow = ramp is not None and ramp >= 1e-5
+    data = transient(corner, f"start_{case}", text_of, start + RUN_AFTER, slow)
     start = max(start, float(data["time"][0]))
     return settle_time(data["time"], data["i(v.xdut.vam_iref)"], i_run, start)
+
+
+def power_down(corner, path, nodes, case):
+    """IP supply current at the end of power-down, and the highest iin there.
+
+    en falls during a tone from the running state. The photodiode has its own
+    supply, so vdd and vdd_d carry only the IP's current. A second source
+    steps the photocurrent to its final value once en is low.
+    """
+    final = PD_CASES[case]
+    step_at = EN_FALL + 1e-6
+    stop = EN_FALL + PD_HOLD
+    high = f"{corner.vddd:g}"
+    change = final - 2e-6
+    extra = (f"Ipd_step vpd iin pwl(0 0 {step_at:g} 0 {step_at + 1e-6:g} {change:g})\n"
+             f"Ipd_tone vpd iin sin(0 {TONE[0] if final else 0:g} {TONE[1]:g})\n")
+    enable = f"pwl(0 {high} {EN_FALL:g} {high} {EN_FALL + EDGE:g} 0)"
+    text = f"* pilot_bpf power-down, {case}\n" + sim.fixture(
+        corner, idc=2e-6, iac=0, nodeset=nodes, assembly=path, extra=extra,
+        enable=enable, photo_supply="vpd") + sim.control(
+        f"tran 2n {stop:g} 0 20n",
+        f"wrdata {case}.txt {PROBES}")
+    sim.run(corner, case, text)
+    data = sim.read(corner, f"{case}.txt", ["time", *PROBE_NAMES])
+    time = data["time"]
+    end = time >= stop - PD_WINDOW
+    supply = -(data["i(vdd)"] + data["i(vddd)"])
+    current = float(np.trapezoid(supply[end], time[end]) / (time[end][-1] - time[end][0]))
+    down = time >= step_at + 1e-6
+    iin_high = float(data["v(iin)"][down].max())
+    vdd = float(data["v(vdd)"][-1])
+    if iin_high >= vdd:
+        raise sim.BenchError(f"{case}: iin reaches {iin_high:.3f} V with vdd at {vdd:.3f} V")
+    return current, iin_high
+
+
+def wake(corner, path, i_run, levels):
+    """Time from en rising, lit at 2 uA with no tone, until the bias and every Z node settle."""
+    high = f"{corner.vddd:g}"
+    enable = f"pwl(0 0 {WAKE_AT:g} 0 {WAKE_AT + EDGE:g} {high})"
+
+    def text_of(options):
+        return "* pilot_bpf wake from en\n" + sim.fixture(
+            corner, idc=2e-6, iac=0, assembly=path, extra=zero_state(corner),
+            options=options, enable=enable)
+
+    data = transient(corner, "wake", text_of, WAKE_AT + RUN_AFTER)
+    time = data["time"]
+    times = [settle_time(time, data["i(v.xdut.vam_iref)"], i_run, WAKE_AT)]
+    for node, level in levels.items():
+        times.append(settle_time(time, data[f"v({node})"], level, WAKE_AT, band=Z_BAND / level))
+    return max(times)
 
 
 def body(corner):
     path = assembly(corner)
     nodes = sim.nodeset(corner, sim.RESET_CODE)
-    i_run = running_current(corner, path, nodes)
-    if i_run is None:
+    running = running_current(corner, path, nodes)
+    if running is None:
         # With no running state to settle to, the band is never reached.
         sim.say("t_us", RUN_AFTER * 1e6)
+        sim.say("pd_wake_us", RUN_AFTER * 1e6)
         return
+    i_run, levels = running
 
-    # The three starts are independent runs, made side by side.
-    times = sim.each(lambda case: settle(corner, path, i_run, case), CASES)
+    # The starts and the power-down cases are independent runs, made side by side.
+    jobs = [("start", case) for case in CASES] + [("down", case) for case in PD_CASES]
+    jobs.append(("wake", None))
+
+    def job(item):
+        kind, case = item
+        if kind == "start":
+            return settle(corner, path, i_run, case)
+        if kind == "down":
+            return power_down(corner, path, nodes, case)
+        return wake(corner, path, i_run, levels)
+
+    results = dict(zip(jobs, sim.each(job, jobs)))
+    times = [results[("start", case)] for case in CASES]
     for case, time in zip(CASES, times):
         sim.say(f"t_{case}_us", time * 1e6)
-    worst = max(times)
-    sim.say("t_us", worst * 1e6)
+    sim.say("t_us", max(times) * 1e6)
+
+    supplies = []
+    for case in PD_CASES:
+        current, iin_high = results[("down", case)]
+        supplies.append(current)
+        sim.say(f"{case}_supply_ua", current * 1e6)
+        sim.say(f"{case}_iin_v", iin_high)
+    sim.say("pd_supply_ua", max(supplies) * 1e6)
+    sim.say("pd_wake_us", results[("wake", None)] * 1e6)
 
 
 if __name__ == "__main__":

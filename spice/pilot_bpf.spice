@@ -2,7 +2,7 @@
 * pilot_bpf.spice  Two-loop CCTA band-pass, assembly
 * ==============================================================================
 
-.subckt pilot_bpf vdd vss vdd_d iin hp bp lp code0 code1 code2 code3
+.subckt pilot_bpf vdd vss vdd_d iin hp bp lp code0 code1 code2 code3 en
 
 * ---- bias and tuning ---------------------------------------------------------
 Xbias  vdd vss vref vbn vcn vbp vcp iref                                 bias
