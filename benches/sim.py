@@ -396,6 +396,9 @@ def main(body):
 CCTA_PORTS = ("vdd vss y x xs z zr op1 op2 on1 itail vref vbn vcn vbp vcp "
               "bpo bpg bno bng").split()
 
+# ccta_in adds its power-down input as a last port.
+CELL_PORTS = {"ccta": CCTA_PORTS, "ccta_in": CCTA_PORTS + ["pd"]}
+
 
 def instance_nets(text, instance):
     """Nets of one instance line (with its continuations) in the assembly."""
@@ -422,7 +425,7 @@ def variant(corner, name, edits, inside=""):
     old = {}
     for (instance, port), new_net in edits.items():
         start, stop, nets, cell = instance_nets(text, instance)
-        position = CCTA_PORTS.index(port)
+        position = CELL_PORTS[cell].index(port)
         old[(instance, port)] = nets[position]
         nets[position] = new_net
         lines = text.splitlines()

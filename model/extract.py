@@ -251,9 +251,10 @@ def instance_ports(text, instance):
     _, _, nets, cell = sim.instance_nets(text, instance)
     if cell not in CCTA_CELLS:
         raise sim.BenchError(f"{instance} is a {cell}, not a CCTA")
-    if len(nets) != len(sim.CCTA_PORTS):
-        raise sim.BenchError(f"{instance} has {len(nets)} nets for {len(sim.CCTA_PORTS)} ports")
-    return dict(zip(sim.CCTA_PORTS, nets)), cell
+    names = sim.CELL_PORTS[cell]
+    if len(nets) != len(names):
+        raise sim.BenchError(f"{instance} has {len(nets)} nets for {len(names)} ports")
+    return dict(zip(names, nets)), cell
 
 
 def top(net):
@@ -392,7 +393,7 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
         lines.append(f"XMload{index}  {net} {net} vdd vdd  {TAIL_LOAD}")
 
     # ---- device under test ---------------------------------------------------
-    nets = [f"dut_{port}" if port in METERED else ports[port] for port in sim.CCTA_PORTS]
+    nets = [f"dut_{port}" if port in METERED else ports[port] for port in sim.CELL_PORTS[cell]]
     lines.append("Xdut   " + " ".join(nets) + f"  {cell}")
     for port in METERED:
         lines.append(f"Vam_{port}  {ports[port]}  dut_{port}  dc 0 ac 0")

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt ccta_in vdd vss y x xs z zr op1 op2 on1 itail vref vbn vcn vbp vcp
-+ bpo bpg bno bng
++ bpo bpg bno bng pd
 
 * ---- error amplifier ---------------------------------------------------------
 XMe1   ead   xs    eas   vss   sg13_hv_nmos  w=4u   l=1u
@@ -33,6 +33,12 @@ XMxn7  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn8  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn9  nx    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMxn10 nx    vbn   vss   vss   sg13_hv_nmos  w=6.8u l=2u    ; 4.25 uA pre-cancel of the input DC
+
+* In power-down the photodiode keeps delivering current. The sink takes it to
+* vss, so that no p+ drain on X forward-biases into its n-well.
+
+* ---- power-down sink ---------------------------------------------------------
+XMpd   x     pd    vss   vss   sg13_hv_nmos  w=1u   l=1u    ; 20 mV at 5 uA, 6 pA off at fast
 
 * ---- Z copy, regulated cascodes ----------------------------------------------
 XMzp   pz    vg    vdd   vdd   sg13_hv_pmos  w=32u  l=0.5u  ng=4

@@ -13,7 +13,7 @@ Xdac   vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3   tune_da
 
 * ---- U3, input follower ------------------------------------------------------
 XU3    vdd vss vref iin iin z3 z3 x1 hp z3 itail3 vref vbn vcn vbp vcp
-+      b3p b3p b3n b3n                                                   ccta_in
++      b3p b3p b3n b3n vss                                               ccta_in
 
 * ---- U1, first integrator ----------------------------------------------------
 XU1    vdd vss vref x1 x1 z1 z1 x2 bp iin itail1 vref vbn vcn vbp vcp

@@ -169,6 +169,15 @@ def test_variant_renames_one_port(corner):
     assert "Vx a b 0\n.ends" in text
 
 
+def test_variant_keeps_the_last_port_of_ccta_in(corner):
+    path, old = sim.variant(corner, "open", {("XU3", "zr"): "brk"})
+    _, _, nets, cell = sim.instance_nets(path.read_text(), "XU3")
+    assert cell == "ccta_in"
+    assert len(nets) == len(sim.CELL_PORTS["ccta_in"]) == len(sim.CCTA_PORTS) + 1
+    assert nets[sim.CELL_PORTS["ccta_in"].index("zr")] == "brk"
+    assert nets[-1] == "vss"
+
+
 def test_variant_unknown_instance(corner):
     with pytest.raises(sim.BenchError):
         sim.variant(corner, "open", {("XU9", "bng"): "brk"})

@@ -212,6 +212,23 @@ def test_read_steps_refuses_a_short_sweep(tmp_path):
         extract.read_steps(path, NAMES, "v-sweep", (1.5512, 1.5612, 1.5712))
 
 
+# ---- assembly wiring ---------------------------------------------------------
+
+def test_instance_ports_of_the_assembly():
+    text = sim.ASSEMBLY.read_text()
+    ports, cell = extract.instance_ports(text, "XU3")
+    assert cell == "ccta_in"
+    assert ports["pd"] == "vss" and ports["x"] == "iin"
+    ports, cell = extract.instance_ports(text, "XU1")
+    assert cell == "ccta" and "pd" not in ports
+
+
+def test_instance_ports_refuses_a_short_line():
+    text = "XU3 vdd vss y x xs z zr op1 op2 on1 itail vref vbn vcn vbp vcp bpo bpg bno bng ccta_in\n"
+    with pytest.raises(sim.BenchError, match="20 nets for 21 ports"):
+        extract.instance_ports(text, "XU3")
+
+
 # ---- whole fit on a synthetic cell -------------------------------------------
 
 # A cell that obeys the model's own equations, wired as U3 (on1 on the Z net),
