@@ -79,36 +79,51 @@ XMt    gt    itail vdd   vdd   sg13_hv_pmos  w=8u   l=2u
 XMg1   d1    zr    gt    gt    sg13_hv_pmos  w=4u   l=0.5u  ; small gate keeps Z3 light
 XMg2   d2    vref  gt    gt    sg13_hv_pmos  w=4u   l=0.5u
 
-* Short mirrors keep the follower fast. Their matching sets only the follower
-* gain, which the tuning code absorbs.
+* Short mirrors keep the follower fast. Their matching sets the follower gain
+* k3, which enters Q with half its error, and the code absorbs only its effect
+* on f0. Source resistors carry the matching in place of gate area, which would
+* put a pole on d1 and pt1 inside the Z3 loop. Every cascode is alike, so the
+* outputs see the same V_DS and k3 stays put over codes and corners.
 
 * ---- NMOS mirrors ------------------------------------------------------------
-XMn1   n1    d1    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMn1c  d1    vcn   n1    vss   sg13_hv_nmos  w=8u   l=1u
-XMn2   n2    d2    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMn2c  d2    vcn   n2    vss   sg13_hv_nmos  w=8u   l=1u
-XMk11  k11   d1    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMk11c op1   vcn   k11   vss   sg13_hv_nmos  w=8u   l=1u
-XMk12  k12   d1    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMk12c op2   vcn   k12   vss   sg13_hv_nmos  w=8u   l=1u
-XMk13  k13   d1    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMk13c pt1   vcn   k13   vss   sg13_hv_nmos  w=8u   l=1u
-XMk21  k21   d2    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMk21c on1   vcn   k21   vss   sg13_hv_nmos  w=4u   l=0.5u  ; on1 drives Z3
-XMk22  k22   d2    vss   vss   sg13_hv_nmos  w=2.5u l=0.5u
-XMk22c pt2   vcn   k22   vss   sg13_hv_nmos  w=8u   l=1u
+XMn1   n1    d1    n1s   vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMn1c  d1    vcn   n1    vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2  ; low V_GS, room for the drop
+XRn1   n1s   vss   vss   rppd                w=1u   l=50u   ; 13 kOhm, 0.1 V at 7.4 uA
+XMn2   n2    d2    n2s   vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMn2c  d2    vcn   n2    vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
+XRn2   n2s   vss   vss   rppd                w=1u   l=50u
+XMk11  k11   d1    k11s  vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMk11c op1   vcn   k11   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
+XRk11  k11s  vss   vss   rppd                w=1u   l=50u
+XMk12  k12   d1    k12s  vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMk12c op2   vcn   k12   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
+XRk12  k12s  vss   vss   rppd                w=1u   l=50u
+XMk13  k13   d1    k13s  vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMk13c pt1   vcn   k13   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
+XRk13  k13s  vss   vss   rppd                w=1u   l=50u
+XMk21  k21   d2    k21s  vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMk21c on1   vcn   k21   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
+XRk21  k21s  vss   vss   rppd                w=1u   l=49.25u  ; holds a3 1% above b3, as before
+XMk22  k22   d2    k22s  vss   sg13_hv_nmos  w=2.5u l=0.5u
+XMk22c pt2   vcn   k22   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
+XRk22  k22s  vss   vss   rppd                w=1u   l=50u
 
 * ---- PMOS mirrors ------------------------------------------------------------
-XMp1   p1    pt1   vdd   vdd   sg13_hv_pmos  w=4u   l=0.5u
-XMp1c  pt1   vcp   p1    vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMs31  s31   pt1   vdd   vdd   sg13_hv_pmos  w=4u   l=0.5u
-XMs31c on1   vcp   s31   vdd   sg13_hv_pmos  w=7u   l=0.5u  ; on1 drives Z3
-XMp2   p2    pt2   vdd   vdd   sg13_hv_pmos  w=4u   l=0.5u
-XMp2c  pt2   vcp   p2    vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMs11  s11   pt2   vdd   vdd   sg13_hv_pmos  w=4u   l=0.5u
-XMs11c op1   vcp   s11   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
-XMs12  s12   pt2   vdd   vdd   sg13_hv_pmos  w=4u   l=0.5u
-XMs12c op2   vcp   s12   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
+XMp1   p1    pt1   p1s   vdd   sg13_hv_pmos  w=4u   l=0.5u
+XMp1c  pt1   vcp   p1    vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
+XRp1   vdd   p1s   vss   rppd                w=1u   l=30u   ; 7.8 kOhm
+XMs31  s31   pt1   s31s  vdd   sg13_hv_pmos  w=4u   l=0.5u
+XMs31c on1   vcp   s31   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
+XRs31  vdd   s31s  vss   rppd                w=1u   l=29.55u  ; holds a3 1% above b3, as before
+XMp2   p2    pt2   p2s   vdd   sg13_hv_pmos  w=4u   l=0.5u
+XMp2c  pt2   vcp   p2    vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
+XRp2   vdd   p2s   vss   rppd                w=1u   l=30u
+XMs11  s11   pt2   s11s  vdd   sg13_hv_pmos  w=4u   l=0.5u
+XMs11c op1   vcp   s11   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
+XRs11  vdd   s11s  vss   rppd                w=1u   l=30u
+XMs12  s12   pt2   s12s  vdd   sg13_hv_pmos  w=4u   l=0.5u
+XMs12c op2   vcp   s12   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
+XRs12  vdd   s12s  vss   rppd                w=1u   l=30u
 
 * ---- wire loads --------------------------------------------------------------
 XCwvg  vg    vss   cparasitic  c=3f
