@@ -24,7 +24,7 @@ SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png logic flow model signoff crossings mismatch model-thd model-crossings model-records clean
+.PHONY: sim test pytest gds png logic flow model signoff crossings mismatch qterms model-thd model-crossings model-records clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: gds logic model
@@ -96,6 +96,11 @@ mismatch: gds logic model
 	  $(RECORD) $(CONFIG) $$bench tt build/mismatch/$$bench --samples $(SAMPLES) -j $(JOBS) || failed=1; \
 	done; \
 	exit $$failed
+
+# The terms of Q from one block testbench, 30 samples at tt.
+qterms: gds logic model
+	@mkdir -p build/records
+	@$(RECORD) benches/qterms.toml qterms tt build/records/qterms -j $(JOBS)
 
 # ---- model records -----------------------------------------------------------
 # $(call each_corner,CONFIG,BENCH,CORNERS,STEM PREFIX): one recorded run at each
