@@ -75,7 +75,7 @@ DEVICES = {f[0]: (f[1], f[2], f[3], f[4], float(f[5]), float(f[6]))
            for f in (line.split() for line in DEVICES.strip().splitlines())}
 
 # name      top    bottom  w      l
-CAPS = [("XCint", "z",    "vss",  47.7,  47.7),
+CAPS = [("XCint", "z",    "vss",  47.15, 47.15),
         ("XCc",   "vg",   "vc",   10,    10),
         ("XCbn",  "bno",  "vss",  10,    10),
         ("XCbp",  "vdd",  "bpo",  10,    10)]

@@ -91,6 +91,6 @@ XMs12c op2   vcp   s12   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2
 * ---- integrating capacitor -------------------------------------------------
 * Top plate on Z, bottom plate on vss. No lead resistor is fitted, because the
 * blocks measured in the biquad give a net lead at 2 MHz, not a lag.
-XCint  z     vss         cap_cmim            w=47.7u l=47.7u ; 3.41 pF, code 6 at 2.0 MHz
+XCint  z     vss         cap_cmim            w=47.15u l=47.15u ; 3.33 pF, code 6 at 2.0 MHz
 
 .ends
