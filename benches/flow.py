@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.sim import BenchError, say  # noqa: E402
+from benches.sim import BenchError, say, say_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "tune_reg" / "config.mk"
@@ -190,6 +190,7 @@ def main():
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    say_cpu()
 
 
 if __name__ == "__main__":

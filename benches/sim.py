@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -392,6 +393,13 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def say_cpu():
+    """CPU time of this testbench run and of every simulator it started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+
 def main(body):
     """Run a bench body and turn any failure into a non-zero exit."""
     try:
@@ -399,6 +407,7 @@ def main(body):
     except (BenchError, MeasureError) as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    say_cpu()
 
 
 # ---- assembly variants -------------------------------------------------------
