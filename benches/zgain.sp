@@ -29,7 +29,7 @@ Rcode2   drive2   code2    1k
 Rcode3   drive3   code3    1k
 
 * ---- bias and tail DAC -------------------------------------------------------
-Xbias    vdd 0 vref vbn vcn vbp vcp iref                                bias
+Xbias    vdd 0 vdd_d vdd_d vref vbn vcn vbp vcp iref pd                 bias
 Xdac     vdd 0 vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3  tune_dac
 Vtail    itail    itail2   0
 

@@ -1,8 +1,8 @@
 * ==============================================================================
-* bias.spice  Constant-gm bias with cascode biases and vref
+* bias.spice  Constant-gm bias with cascode biases, vref and power-down
 * ==============================================================================
 
-.subckt bias vdd vss vref vbn vcn vbp vcp iref
+.subckt bias vdd vss vdd_d en vref vbn vcn vbp vcp iref pd
 
 * Both diodes of the multiplier close through their cascodes, so every unit
 * in the core runs at the same 0.4 V drain voltage as the cascoded loads.
@@ -46,7 +46,9 @@ XMPC5  iref  vcp   p5    vdd   sg13_hv_pmos  w=14u  l=1u  ng=2
 * hold until the cascode biases run. The kicks are weak, so that they cannot
 * hold vbp and vbn together below the cold threshold. The second kick pulls
 * vcp toward vbn, because at -40 C vcp is made from vbn and would otherwise
-* keep the PMOS cascodes of the core off.
+* keep the PMOS cascodes of the core off. The third kick lifts vcn from vbp,
+* because vcn is made from vbp and stays low while the kicks hold vbp near
+* its threshold, which keeps the NMOS cascodes of the core off.
 
 * ---- start-up ----------------------------------------------------------------
 XMS1   s1    vss   vdd   vdd   sg13_hv_pmos  w=0.3u l=10u    ; weak pull-up, 0.5 uA
@@ -54,14 +56,42 @@ XMS2   s2    vss   s1    vdd   sg13_hv_pmos  w=0.3u l=10u
 XMS3   s3    vss   s2    vdd   sg13_hv_pmos  w=0.3u l=10u
 XMS4   s4    vss   s3    vdd   sg13_hv_pmos  w=0.3u l=10u
 XMS5   s5    vss   s4    vdd   sg13_hv_pmos  w=0.3u l=10u
-XMS6   st    vss   s5    vdd   sg13_hv_pmos  w=0.3u l=10u
+XMS6   st    pd    s5    vdd   sg13_hv_pmos  w=0.3u l=10u    ; cut at st, so the chain stays at vdd in power-down
 XMS7   st    vcn   s7    vss   sg13_hv_nmos  w=8u   l=1u
 XMS8   s7    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMS9   vbp   st    vbn   vss   sg13_hv_nmos  w=0.3u l=4u    ; weak kick, cannot clamp vbp to vbn
 XMS10  vcp   st    vbn   vss   sg13_hv_nmos  w=0.3u l=4u    ; opens the PMOS cascodes during the kick
+XMS11  vbp   st    vcn   vss   sg13_hv_nmos  w=0.3u l=16u   ; opens the NMOS cascodes, weaker than the vbn kick
+XMS12  st    pd    vss   vss   sg13_hv_nmos  w=0.5u l=0.45u ; holds the kicks off in power-down
+
+* latch_n is high in power-down. Its pull-up takes nothing from the bias,
+* which is off then, so en reads low while vdd_d is off. It conducts only
+* while en holds latch_n low.
+
+* ---- en level shifter --------------------------------------------------------
+XMIPE  en_b    en      vdd_d  vdd_d  sg13_hv_pmos  w=1u   l=0.45u
+XMINE  en_b    en      vss    vss    sg13_hv_nmos  w=0.5u l=0.45u
+XMPNE  latch_n en      vss    vss    sg13_hv_nmos  w=4u   l=0.45u  ; wide, gate sees only vdd_d
+XMPPE  latch_p en_b    vss    vss    sg13_hv_nmos  w=4u   l=0.45u
+XMLNE  latch_n latch_p vdd    vdd    sg13_hv_pmos  w=0.3u l=2u     ; weak load, loses to the pull-down at ss
+XMLPE  latch_p latch_n vdd    vdd    sg13_hv_pmos  w=0.3u l=2u
+XMWE1  w1      vss     vdd    vdd    sg13_hv_pmos  w=0.3u l=50u    ; 0.2 uA pull-up, en reads low with vdd_d off
+XMWE2  w2      vss     w1     vdd    sg13_hv_pmos  w=0.3u l=50u
+XMWE3  latch_n vss     w2     vdd    sg13_hv_pmos  w=0.3u l=50u
+XMRP   run     latch_n vdd    vdd    sg13_hv_pmos  w=1u   l=0.45u
+XMRN   run     latch_n vss    vss    sg13_hv_nmos  w=0.5u l=0.45u
+XMDP   pd      run     vdd    vdd    sg13_hv_pmos  w=1u   l=0.45u
+XMDN   pd      run     vss    vss    sg13_hv_nmos  w=0.5u l=0.45u
+
+* ---- power-down clamps -------------------------------------------------------
+XMHBP  vbp   run   vdd   vdd   sg13_hv_pmos  w=1u   l=0.45u
+XMHCP  vcp   run   vdd   vdd   sg13_hv_pmos  w=1u   l=0.45u
+XMHBN  vbn   pd    vss   vss   sg13_hv_nmos  w=0.5u l=0.45u
+XMHCN  vcn   pd    vss   vss   sg13_hv_nmos  w=0.5u l=0.45u
 
 * ---- vref divider ------------------------------------------------------------
-XRV01  vdd   v01   vss         rppd          w=1u   l=138u   b=0  ; 20 equal segments, tap at 9/20
+XMV    top   pd    vdd   vdd   sg13_hv_pmos  w=20u  l=0.45u  ; 0.3 kOhm, moves vref by 0.6 mV
+XRV01  top   v01   vss         rppd          w=1u   l=138u   b=0  ; 20 equal segments, tap at 9/20
 XRV02  v01   v02   vss         rppd          w=1u   l=138u   b=0
 XRV03  v02   v03   vss         rppd          w=1u   l=138u   b=0
 XRV04  v03   v04   vss         rppd          w=1u   l=138u   b=0
@@ -90,16 +120,21 @@ XCCP   vdd   vcp               cap_cmim      w=26u  l=26u
 XCRF   vref  vss               cap_cmim      w=26u  l=26u
 
 * ---- wire loads --------------------------------------------------------------
-XCwpa  pa    vss   cparasitic  c=2f
-XCwna  na    vss   cparasitic  c=2f
-XCwps  ps    vss   cparasitic  c=3f
-XCwpb  pb    vss   cparasitic  c=2f
-XCwnb  nb    vss   cparasitic  c=2f
-XCwxn  xn    vss   cparasitic  c=2f
-XCwxp  xp    vss   cparasitic  c=2f
-XCwn4  n4    vss   cparasitic  c=2f
-XCwp5  p5    vss   cparasitic  c=2f
-XCwst  st    vss   cparasitic  c=2f
-XCws7  s7    vss   cparasitic  c=2f
+XCwpa  pa      vss   cparasitic  c=2f
+XCwna  na      vss   cparasitic  c=2f
+XCwps  ps      vss   cparasitic  c=3f
+XCwpb  pb      vss   cparasitic  c=2f
+XCwnb  nb      vss   cparasitic  c=2f
+XCwxn  xn      vss   cparasitic  c=2f
+XCwxp  xp      vss   cparasitic  c=2f
+XCwn4  n4      vss   cparasitic  c=2f
+XCwp5  p5      vss   cparasitic  c=2f
+XCwst  st      vss   cparasitic  c=2f
+XCws7  s7      vss   cparasitic  c=2f
+XCwln  latch_n vss   cparasitic  c=2f
+XCwlp  latch_p vss   cparasitic  c=2f
+XCwrn  run     vss   cparasitic  c=3f
+XCwpd  pd      vss   cparasitic  c=5f
+XCwtp  top     vss   cparasitic  c=2f
 
 .ends

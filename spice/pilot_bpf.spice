@@ -5,7 +5,7 @@
 .subckt pilot_bpf vdd vss vdd_d iin hp bp lp code0 code1 code2 code3
 
 * ---- bias and tuning ---------------------------------------------------------
-Xbias  vdd vss vref vbn vcn vbp vcp iref                                 bias
+Xbias  vdd vss vdd_d vdd_d vref vbn vcn vbp vcp iref pd                  bias
 Xdac   vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3   tune_dac
 
 * Every loop inside a CCTA passes through a port pair that is joined here by
