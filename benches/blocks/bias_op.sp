@@ -7,12 +7,17 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../spice/bias.spice
 .param vdd=3.3
+.param vddd=1.2
 .temp 27
 .option reltol=1e-4 method=gear
 
-* ---- supply and cell ---------------------------------------------------------
+* ---- supplies and cell -------------------------------------------------------
+* en falls at 1 us of the power-down transient. Every DC run sees it high.
 Vdd    vdd    0      {vdd}
-Xbias  vdd    0      vref   vbn   vcn   vbp   vcp   iref  bias
+Vddd   vdd_d  0      {vddd}
+Ven    en     0      PWL(0 {vddd} 1u {vddd} 1.01u 0)
+Vam    vdd    vddb   0
+Xbias  vddb   0      vdd_d  en    vref  vbn   vcn   vbp   vcp   iref  pd  bias
 
 * ---- gate load of the other cells --------------------------------------------
 Cgbn   vbn    0      2p
@@ -20,6 +25,7 @@ Cgcn   vcn    0      2p
 Cgbp   vbp    vdd    2p
 Cgcp   vcp    vdd    2p
 Cgrf   vref   0      0.5p
+Cgpd   pd     0      5f
 Itest  vref   0      0
 
 * ---- cascoded N unit and P unit ----------------------------------------------
@@ -52,7 +58,8 @@ op
 let i_ref      = @n.xbias.xmp1.nsg13_hv_pmos[ids]
 let gm_r       = @n.xbias.xmp1.nsg13_hv_pmos[gm]*(v(vdd) - v(xbias.ps))/@n.xbias.xmp2a.nsg13_hv_pmos[ids]/4
 let i_kick     = abs(@n.xbias.xms9.nsg13_hv_nmos[ids])
-let i_total    = -i(vdd) - i(vpc) - i(vp035) - i(vp200)
+let i_total    = i(vam)
+let i_digital  = -i(vddd)
 let i_iref     = i(vshift)
 let i_ncasc    = -i(vnc)
 let i_pcasc    = i(vpc)
@@ -72,12 +79,16 @@ let v_diode    = v(idio)
 let i_ref_ua   = i_ref*1e6
 let i_iref_ua  = i_iref*1e6
 let i_total_ua = i_total*1e6
+let i_digital_na = i_digital*1e9
+let v_pd       = v(pd)
 let i_ncasc_ua = i_ncasc*1e6
 let i_pcasc_ua = i_pcasc*1e6
 let kick_pct   = i_kick/i_ref*100
 echo "i_ref_ua = $&i_ref_ua"
 echo "i_iref_ua = $&i_iref_ua"
 echo "i_total_ua = $&i_total_ua"
+echo "i_digital_na = $&i_digital_na"
+echo "v_pd = $&v_pd"
 echo "v_bn = $&v_bn"
 echo "v_cn = $&v_cn"
 echo "v_bp = $&v_bp"
@@ -120,5 +131,31 @@ echo "iref_120_ua = $&iref_120_ua"
 dc Vdd 2.97 3.63 0.66
 let iref_line_pct = (i(vshift)[1]/i(vshift)[0] - 1)*100
 echo "iref_line_pct = $&iref_line_pct"
+
+* ---- power-down, en low ------------------------------------------------------
+* Idle figures come from the end of a transient, because a DC solution could
+* leave the level shifter metastable.
+tran 10n 40u
+let last = length(time) - 1
+let pd_vbn_mv    = v(vbn)[last]*1e3
+let pd_vcn_mv    = v(vcn)[last]*1e3
+let pd_vbp_mv    = (v(vdd)[last] - v(vbp)[last])*1e3
+let pd_vcp_mv    = (v(vdd)[last] - v(vcp)[last])*1e3
+let pd_vref_mv   = v(vref)[last]*1e3
+let pd_level     = v(pd)[last]
+let pd_iref_na   = i(vshift)[last]*1e9
+let pd_idd_na    = i(vam)[last]*1e9
+let pd_iddd_na   = -i(vddd)[last]*1e9
+let pd_supply_na = pd_idd_na + pd_iddd_na
+echo "pd_vbn_mv = $&pd_vbn_mv"
+echo "pd_vcn_mv = $&pd_vcn_mv"
+echo "pd_vbp_mv = $&pd_vbp_mv"
+echo "pd_vcp_mv = $&pd_vcp_mv"
+echo "pd_vref_mv = $&pd_vref_mv"
+echo "pd_level = $&pd_level"
+echo "pd_iref_na = $&pd_iref_na"
+echo "pd_idd_na = $&pd_idd_na"
+echo "pd_iddd_na = $&pd_iddd_na"
+echo "pd_supply_na = $&pd_supply_na"
 .endc
 .end
