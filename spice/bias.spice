@@ -75,9 +75,7 @@ XMPNE  latch_n en      vss    vss    sg13_hv_nmos  w=4u   l=0.45u  ; wide, gate 
 XMPPE  latch_p en_b    vss    vss    sg13_hv_nmos  w=4u   l=0.45u
 XMLNE  latch_n latch_p vdd    vdd    sg13_hv_pmos  w=0.3u l=2u     ; weak load, loses to the pull-down at ss
 XMLPE  latch_p latch_n vdd    vdd    sg13_hv_pmos  w=0.3u l=2u
-XMWE1  w1      vss     vdd    vdd    sg13_hv_pmos  w=0.3u l=50u    ; 0.2 uA pull-up, en reads low with vdd_d off
-XMWE2  w2      vss     w1     vdd    sg13_hv_pmos  w=0.3u l=50u
-XMWE3  latch_n vss     w2     vdd    sg13_hv_pmos  w=0.3u l=50u
+XMWE   latch_n vss     vdd    vdd    sg13_hv_pmos  w=0.3u l=100u   ; 0.3 uA pull-up, en reads low with vdd_d off
 XMRP   run     latch_n vdd    vdd    sg13_hv_pmos  w=1u   l=0.45u
 XMRN   run     latch_n vss    vss    sg13_hv_nmos  w=0.5u l=0.45u
 XMDP   pd      run     vdd    vdd    sg13_hv_pmos  w=1u   l=0.45u

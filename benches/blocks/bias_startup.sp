@@ -9,9 +9,7 @@
 .param vdd=3.3
 .param vddd=1.2
 .temp 27
-* The default charge tolerance stalls the run at cold where vdd_d rises under
-* the sixth copy, and 1e-15 carries it through, as in the startup testbench.
-.option reltol=1e-4 method=gear chgtol=1e-15
+.option reltol=1e-4 method=gear
 .csparam supply = {vdd}
 .csparam digital = {vddd}
 
