@@ -5,15 +5,18 @@
 .subckt pilot_bpf vdd vss vdd_d iin hp bp lp code0 code1 code2 code3 en
 
 * ---- bias and tuning ---------------------------------------------------------
-Xbias  vdd vss vdd_d vdd_d vref vbn vcn vbp vcp iref pd                  bias
+Xbias  vdd vss vdd_d en vref vbn vcn vbp vcp iref pd                     bias
 Xdac   vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3   tune_dac
+
+* pd is high while en is low. It turns the bias off and lets the sink of U3
+* take the photocurrent from iin to vss.
 
 * Every loop inside a CCTA passes through a port pair that is joined here by
 * one net: x with xs, bpo with bpg and bno with bng.
 
 * ---- U3, input follower ------------------------------------------------------
 XU3    vdd vss vref iin iin z3 z3 x1 hp z3 itail3 vref vbn vcn vbp vcp
-+      b3p b3p b3n b3n vss                                               ccta_in
++      b3p b3p b3n b3n pd                                                ccta_in
 
 * ---- U1, first integrator ----------------------------------------------------
 XU1    vdd vss vref x1 x1 z1 z1 x2 bp iin itail1 vref vbn vcn vbp vcp
@@ -37,5 +40,6 @@ XCwhp  hp    vss   cparasitic  c=10f
 XCwbp  bp    vss   cparasitic  c=10f
 XCwlp  lp    vss   cparasitic  c=10f
 XCwvr  vref  vss   cparasitic  c=20f
+XCwpd  pd    vss   cparasitic  c=10f
 
 .ends
