@@ -175,7 +175,7 @@ def test_variant_keeps_the_last_port_of_ccta_in(corner):
     assert cell == "ccta_in"
     assert len(nets) == len(sim.CELL_PORTS["ccta_in"]) == len(sim.CCTA_PORTS) + 1
     assert nets[sim.CELL_PORTS["ccta_in"].index("zr")] == "brk"
-    assert nets[-1] == "vss"
+    assert nets[-1] == "pd"
 
 
 def test_variant_unknown_instance(corner):

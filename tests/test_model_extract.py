@@ -218,7 +218,7 @@ def test_instance_ports_of_the_assembly():
     text = sim.ASSEMBLY.read_text()
     ports, cell = extract.instance_ports(text, "XU3")
     assert cell == "ccta_in"
-    assert ports["pd"] == "vss" and ports["x"] == "iin"
+    assert ports["pd"] == "pd" and ports["x"] == "iin"
     ports, cell = extract.instance_ports(text, "XU1")
     assert cell == "ccta" and "pd" not in ports
 
