@@ -20,7 +20,7 @@ SHEET = ROOT / "doc" / "datasheet.md"
 RUNS = ROOT / "build" / "signoff"
 CORNERS = ("tt", "slow", "fast", "cold")
 
-CONFIGS = (("pilot_bpf", ("signoff/pilot_bpf.limits.toml",)),
+CONFIGS = (("pilot_bpf", ("signoff/pilot_bpf.limits.toml", "signoff/pilot_bpf.toml")),
            ("ccta", ("signoff/ccta.limits.toml", "signoff/ccta.toml")))
 
 # What each testbench simulated. signoff marks a figure schematic while any cell

@@ -379,7 +379,8 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
              "",
              "Vdd    vdd    0  {vdd}",
              "Vss    vss    0  0",
-             "Vddd   vdd_d  0  {vddd}"]
+             "Vddd   vdd_d  0  {vddd}",
+             "Ven    en     0  {vddd}"]
     for bit, level in enumerate(sim.code_bits(code)):
         lines += [f"Vc{bit}    cs{bit}    0  dc {level * corner.vddd:g}",
                   f"Rc{bit}    cs{bit}    code{bit}  1k"]

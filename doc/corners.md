@@ -142,6 +142,44 @@ spread is given below, and thd was not run again.
 The chosen code spreads from 3 to 9. Q stays below 0.9 in one sample (sample
 14, 0.879), against two before.
 
+## 5.1 Terms of Q
+
+Every term of the loop equation of Q is measured on its own by the block
+testbench benches/qterms.sp, which holds every terminal of U1, U2 and U3 at its
+DC level and reads each copy gain and output transconductance at 10 Hz from one
+operating point per sample. The bias lines come from sources at their tt levels,
+so the bias cell's own mismatch, common to all three stages, is left out.
+`make qterms` runs it over the 30 fixed-seed samples of signoff at tt. The
+table gives sigma over mean of each term on three revisions: 946cbae before the
+copies were reworked, f7a8827 with the ccta_in mirrors degenerated, and 50818cd
+with the ccta copies enlarged as well and Q centred (build/records/qterms.log).
+The budget column is the share that section 16 of the architecture gives each
+term. With 30 samples a sigma is known to about 25% either way.
+
+| Term | Budget | 946cbae | f7a8827 | 50818cd |
+|---|---|---|---|---|
+| k_z1, X-to-Z copy of U1 | 1% | 1.85% | 1.85% | 0.72% |
+| k_z2, X-to-Z copy of U2 | 1% | 1.96% | 1.96% | 0.75% |
+| k_z3, X-to-Z copy of U3 | 1% | 1.12% | 1.40% | 1.38% |
+| b1 / a1 of U1 | a1 0.6%, b1 1% | 1.15% | 1.15% | 1.77% |
+| b3 / a3 of U3 | 1% each | 4.43% | 1.10% | 0.99% |
+| k3 = b3 k_z3 / a3 | | 4.63% | 1.59% | 1.82% |
+| b2 g_m2 / (b1 g_m1) | | 1.94% | 1.94% | 2.03% |
+| tail current of U2 against U1 | | 0.50% | 0.50% | 0.50% |
+| Z-node capacitance of U1 against U2 | | 0.03% | 0.03% | 0.03% |
+| Q from the terms of each sample | 1.5% | 2.89% | 2.15% | 2.10% |
+
+The devices of b1 / a1 did not change between f7a8827 and 50818cd. Its rise
+from 1.15% to 1.77% is more than the sampling error of 30 samples would give
+alone. The new drawing of ccta changes the extracted devices that each seed
+reaches, but the runs do not show the cause.
+
+The X-to-Z copies of ccta and the mirrors of ccta_in now meet their shares. The
+mirrors of ccta that form b1, b2 and a1 (7 um by 1.4 um NMOS and 8 um by 1 um
+PMOS, each copy chain through two mirrors) and the copy k_z3 of U3 do not, so
+the budget of 1.5% is missed at 2.10%, and the row q_sigma_budget stands in
+signoff/pending. The q_mismatch row is judged on Q of the biquad itself.
+
 ## 6 Compliance
 
 At the nine crossings every measured row of section 1 is met. The BP floor is at
