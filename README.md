@@ -71,47 +71,68 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 
 The table below gives the least and greatest figure of each row over the four
 locked corners (tt, slow, fast and cold), from one clean-clone run of .ci/run on
-revision 23c1c01, whose circuit is the one on main. That run ended in SIGNOFF
-PASS for both signoff/ccta.toml and signoff/pilot_bpf.toml. U1 and U2 ran on the
-extracted netlist of the drawn ccta, thd loaded its code through the
-synthesised tune_reg on the kit's standard-cell SPICE, and ccta_in, bias and
-tune_dac ran on their schematics with estimated wire loads. The datasheet
-(doc/datasheet.md) gives every row with its corners.
+revision a21bb25, whose circuit is the one on main. That run ended in SIGNOFF
+PASS for signoff/ccta.toml and in SIGNOFF OPEN for signoff/pilot_bpf.toml,
+where the one open row is q_nominal at cold. U1 and U2 ran on the extracted
+netlist of the drawn ccta, thd loaded its code through the synthesised tune_reg
+on the kit's standard-cell SPICE, and ccta_in, bias and tune_dac ran on their
+schematics with estimated wire loads. The datasheet (doc/datasheet.md) gives
+every row with its corners.
 
 | Figure | Limit | Least | Greatest | Worst corner |
 |---|---|---|---|---|
-| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -86.9 dB | -85.7 dB | fast |
-| f0 error after tuning | +/- 4% | -3.02% | +2.57% | fast |
-| f0 at the reset code, untrimmed | reported | 1.655 MHz | 2.656 MHz | |
-| Q | 0.9 to 1.1 | 0.950 | 1.055 | cold |
-| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -53.2 dBc | -45.3 dBc | fast |
-| Tone gain after tuning | +/- 1 dB | +0.37 dB | +0.86 dB | cold |
-| Tone gain at the reset code, tt | +/- 1 dB | +0.52 dB | | tt |
-| Supply power, tt | at most 1.5 mW | 1.338 mW | | tt |
-| Least loop phase margin | at least 45 deg | 54.9 deg | 60.7 deg | fast |
-| Start-up settling | at most 20 us | 1.1 us | 5.5 us | slow |
-| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.28 dB | +0.30 dB | tt |
-| g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 3.4e5 | 3.8e5 | slow |
-| BP floor of the Verilog-A model at 100 Hz, worst of 16 codes | at most -60 dB | -85.7 dB | -82.0 dB | slow |
-| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.06 dB | 0.13 dB | cold |
+| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -87.0 dB | -86.1 dB | fast |
+| f0 error after tuning | +/- 4% | -2.66% | +1.92% | fast |
+| f0 at the reset code, untrimmed | reported | 1.642 MHz | 2.515 MHz | |
+| Q | 0.9 to 1.1 | 0.962 | 1.068 | cold |
+| Q, project row q_nominal | 0.96 to 1.04 | 0.962 | 1.068 | cold, missed |
+| Q, 3 sigma of 30 samples, tt (q_mismatch) | 0.9 to 1.1 | 0.928 | 1.069 | tt |
+| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -52.6 dBc | -44.8 dBc | fast |
+| Tone gain after tuning | +/- 1 dB | +0.27 dB | +0.74 dB | cold |
+| Tone gain at the reset code, tt | +/- 1 dB | +0.41 dB | | tt |
+| Supply power, tt | at most 1.5 mW | 1.336 mW | | tt |
+| Least loop phase margin | at least 45 deg | 48.4 deg | 64.4 deg | fast |
+| Start-up settling | at most 20 us | 0.84 us | 1.33 us | slow |
+| Supply current with en low, tt (pd_supply) | at most 1 uA | 0.021 uA | | tt |
+| Wake from en rising (pd_wake) | at most 20 us | 1.32 us | 2.19 us | slow |
+| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.29 dB | +0.28 dB | tt |
+| g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 4.4e5 | 5.1e5 | slow |
+| BP floor of the Verilog-A model at 100 Hz, worst of 16 codes | at most -60 dB | -85.8 dB | -82.1 dB | slow |
+| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.08 dB | 0.14 dB | fast |
 | tune_reg testbench failures and unknowns after reset (Icarus) | 0 | 0 | 0 | one run |
 | tune_reg setup and hold slack at 50 MHz, slow and fast, 5% derate | at least 0 ns | 0.19 ns (hold) | 15.25 ns (setup) | one run |
 | tune_reg router and KLayout DRC violations | 0 | 0 | 0 | one run |
 
-The LP gain spread is held by the 7 um by 1.4 um NMOS mirror family
-(doc/notes/ccta-lp-gain-mismatch.md). At tt with 2 uA of input DC, trim gave
-output DC currents of -0.06 uA (hp), -0.06 uA (bp) and +1.90 uA (lp, against
-2.25 uA from the pre-cancel). The crossings and the mismatch record are in
-doc/corners.md, and most of them ran before the NMOS mirror family was
-enlarged. The model and its records are described in doc/model.md and
-doc/model_records.md. Two records outside CI miss and stay in signoff/pending:
-Q under mismatch at tt falls to 0.879 in one of 30 samples, and the model
-testbench at the ss_cold_bcs crossing stops in the block testbench of U3.
+The least loop margin is the pair loop of U3 at code 15 at fast, 48.4 deg. It
+meets the row but lies below the design figure of 60 deg, and it fell when the
+damping copy a3 was raised by 10% to centre Q. Q spans 0.962 (slow, code 12)
+to 1.068 (cold, code 2) after tuning, so q_nominal misses at cold and stands in
+signoff/pending with the attempts of doc/notes/biquad-q-corners.md. At tt with
+2 uA of input DC, trim gave output DC currents of -0.07 uA (hp), -0.07 uA (bp)
+and +2.07 uA (lp, against 2.25 uA from the pre-cancel). The crossings, the
+mismatch record and the terms of Q are in doc/corners.md. The model and its
+records are described in doc/model.md and doc/model_records.md, and the model
+testbench at the ss_cold_bcs crossing still stops in the block testbench of U3.
 
 The project's own script for LU.b and the wide-metal spacing rules is not
 written. Both rules are in the kit's KLayout deck that the drc check of
 signoff/ccta.toml runs on the drawn ccta, and the project writes no copy of a
 check that its sign-off makes.
+
+The power-down figures of the startup testbench are given below, from the same
+run of revision a21bb25. The supply current is the current into the IP's vdd and vdd_d pins at the
+end of 30 us with en low, with the photodiode fed from its own source, and iin
+is the highest level of the X3 node there with 3 uA of photocurrent. Wake is
+the time from en rising, from the zero state with 2 uA of photocurrent and no
+tone, until iref is within 5% of its running value and every Z node within
+5 mV of its running level.
+
+| Corner | Supply current, lit 3 uA | Supply current, dark | iin, lit | Wake |
+|---|---|---|---|---|
+| tt | 0.021 uA | 0.021 uA | 16.9 mV | 1.41 us |
+| slow | 0.017 uA | 0.017 uA | 14.1 mV | 2.19 us |
+| fast | 0.038 uA | 0.038 uA | 19.7 mV | 1.32 us |
+| cold | 0.016 uA | 0.016 uA | 11.0 mV | 1.57 us |
 
 ## 4 First-cut measurements
 
@@ -125,17 +146,19 @@ not part of CI, and their values belong to the block as it stood then.
 | R_Z of the ccta, booster outputs held at their DC values | 140 MOhm | same block run |
 | g_m of the ccta at a 10 uA tail, pair of 8 um by 1 um | 43.6 uS | block run at tt |
 | Z3 capacitance, estimated as g_m3/(2 pi f) at the Z3 loop crossing near 55 MHz | about 130 fF | stab at tt, before the final pair change |
-| Lag of U3 (follower) at 2 MHz | 10.9 mrad (tt), 14.7 (slow), 8.7 (fast) | stab in the sign-off run |
-| Lag of U1 (integrator) at 2 MHz | 11.1 mrad (tt), 7.1 (slow), 15.7 (fast) | stab in the sign-off run |
-| Lag of U2 (integrator) at 2 MHz | 2.2 mrad (tt), -0.6 (slow), 5.4 (fast) | stab in the sign-off run |
+| Lag of U3 (follower) at 2 MHz | 5.8 mrad (tt), 8.9 (slow), 4.2 (fast), 11.8 (cold) | stab in the clean-clone CI run of revision a21bb25 |
+| Lag of U1 (integrator) at 2 MHz | 22.7 mrad (tt), 20.9 (slow), 26.6 (fast), 28.4 (cold) | same run |
+| Lag of U2 (integrator) at 2 MHz | 11.3 mrad (tt), 10.2 (slow), 14.9 (fast), 15.9 (cold) | same run |
 | Tuning exponent a | 0.59 | trim at tt, codes 0 and 15 |
-| Integrating capacitor | 3.41 pF (47.7 um square cap_cmim, then the separate cell cint, now inside ccta) | sized for code 6 at 2.0 MHz, trim at tt |
+| Integrating capacitor | 3.33 pF (47.15 um square cap_cmim inside ccta) | sized for code 6 at 2.0 MHz, trim at tt |
 
 The lag of each integrator is measured from its own X current, so the lag of
 U2 excludes the lead that the Miller current of U1 gives its copy. No lead
 resistor is fitted with the integrating capacitor, because Q stayed between
-0.93 and 0.98 on the first cut without one, and between 0.950 and 1.055 in the
-clean-clone CI run of revision b4f10df.
+0.93 and 0.98 on the first cut without one, and between 0.962 and 1.068 in the
+clean-clone CI run of revision a21bb25. The spread over the corners follows the
+tuned code, and the changes of the Miller leads that were tried did not narrow
+it (doc/notes/biquad-q-corners.md).
 
 The HP output rises by about 4 dB between 10 MHz and 20 MHz, above the band of
 interest, from the peaking of the X-to-Z copies above their X loop bandwidth.
@@ -156,8 +179,10 @@ writes its synthesised SPICE netlist to build/logic/tune_reg.spice, and
 
 Two longer records are kept outside CI. `make crossings` runs trim, thd, stab
 and startup at the nine crossing corners of benches/crossings.toml, and
-`make mismatch` runs trim and thd over 30 mismatch samples at tt. Both write
-their logs under build/, and their results are in doc/corners.md.
+`make mismatch` runs trim and thd over 30 mismatch samples at tt, with the code
+searched again in each sample. `make qterms` measures every term of Q on its own
+over the same 30 samples (benches/qterms.sp). Each writes its logs under
+build/, and their results are in doc/corners.md.
 `make model-thd` records the BP distortion of the model against tone and DC at
 the four corners, and `make model-crossings` runs the model testbench at the
 nine crossings. Their results are in doc/model_records.md.
@@ -168,17 +193,36 @@ $PDK_ROOT. The tuning register needs
 Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under
 $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
-runs six testbenches one after another at tt. The first five took 14 minutes
-before tune_reg drove thd, and `make sim` has not been timed since. The model
-testbench used 100 s of ngspice CPU time at tt in the clean-clone CI run of
-revision 23c1c01.
-`make test` took 22.7 minutes (1359 s) on eight cores in the clean-clone CI run
-of revision 23c1c01 on an otherwise idle machine, and ended in SIGNOFF PASS for
-both configurations. Its spec stage took 868 s and its faults stage 328 s. The
-run of revision d44859e had taken 30.9 minutes (1855 s), and the seeds of the
-DC state and the testbenches' own runs side by side were then changed
-(doc/notes/ci-wall-time.md). Each testbench runs up to four ngspice runs at
-once, each on one thread. The last line of
+runs six testbenches one after another at tt, and has not been timed since
+tune_reg drove thd.
+`make test` took 21.9 minutes (1314 s) of wall time on eight cores in the
+clean-clone CI run of revision a21bb25 with an empty HOME, and ended in SIGNOFF
+PASS for signoff/ccta.toml and SIGNOFF OPEN for signoff/pilot_bpf.toml. Its
+spec stage took 881 s and its faults stage 267 s. Records outside CI ran beside
+it at the lowest priority (nice 19), so the figure is an upper bound. Each
+testbench runs up to four ngspice runs at once, each on one thread
+(doc/notes/ci-wall-time.md).
+
+Every command testbench prints its CPU time, its own and that of the
+simulators it starts, as cpu_s. The table below sums it over the runs of the
+spec stage of that CI run, as doc/cpu_table.py prints it from the run folders.
+The zgain deck of signoff/ccta.toml (145 s of wall time in its spec stage) and
+the reruns of the faults stage are not in it.
+
+| Testbench | Runs | CPU time |
+|---|---|---|
+| trim | 4 | 15.4 min |
+| thd | 4 | 38.3 min |
+| tone | 1 | 1.5 min |
+| lp | 30 | 19.9 min |
+| stab | 4 | 9.0 min |
+| startup | 4 | 19.1 min |
+| model | 4 | 6.7 min |
+| logic | 1 | 0.0 min |
+| flow | 1 | 1.3 min |
+| all | 53 | 111.2 min |
+
+The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the list in signoff/pending, which CI
 prints.
