@@ -7,10 +7,12 @@ corners (tt, slow, fast and cold) are run by CI. This record adds the crossings
 of process, supply, temperature and passives that the specification's ranges
 allow, and a mismatch run at typical. None of it is run by CI.
 
-Every figure below comes from the transistor biquad on revision b7d2889, with U1
-and U2 simulated from the extracted netlist of the drawn ccta (build/gds/ccta.gds)
-and ccta_in, bias and tune_dac simulated from their schematics with estimated
-wire loads.
+Sections 3 to 5 come from the transistor biquad on revision b7d2889 and later
+revisions named there. Sections 3.1, 5.1 and 5.2 come from revision a21bb25, on
+which the copies of Q were reworked and the power-down mode was added. U1 and
+U2 are simulated from the extracted netlist of the drawn ccta
+(build/gds/ccta.gds), and ccta_in, bias and tune_dac from their schematics with
+estimated wire loads.
 
 ## 1 Limits
 
@@ -93,6 +95,31 @@ lower code. The NMOS mirror family of the ccta was enlarged after these runs
 (revision 8c16075), and only trim at ff_hot_low was run again on it, on a
 clone of revision bc2e32e carrying the circuit of revision 3587428: code 0, -2.89 %, Q 0.960 and a BP floor of -85.6 dB. The other
 crossings were not run again.
+
+## 3.1 Trim at the crossings on revision a21bb25
+
+trim was run once more at the nine crossings on revision a21bb25, by
+`benches/record.sh benches/crossings.toml trim CORNER build/crossings/trim_CORNER`
+for each corner (logs under build/crossings). thd, stab and startup were not run
+again there. The results are given below. BP peak gain is the peak of the BP
+response at the chosen code.
+
+| Corner | Code | f0 error | Q | BP floor | BP peak gain |
+|---|---|---|---|---|---|
+| ss_cold_bcs | 2 | +2.16 % | 1.018 | -86.7 dB | +0.61 dB |
+| ff_hot_low | 1 | -2.95 % | 0.994 | -86.0 dB | +0.61 dB |
+| ff_hot_wcs | 12 | +1.18 % | 0.961 | -86.3 dB | +0.28 dB |
+| sf_cold | 6 | -1.26 % | 1.034 | -86.6 dB | +0.56 dB |
+| sf_hot | 6 | -0.55 % | 0.999 | -86.3 dB | +0.45 dB |
+| fs_cold | 6 | +0.02 % | 0.990 | -86.3 dB | +0.42 dB |
+| fs_hot | 6 | -0.84 % | 0.984 | -86.2 dB | +0.39 dB |
+| tt_wcs | 12 | +0.88 % | 0.967 | -86.3 dB | +0.28 dB |
+| tt_bcs | 2 | +2.68 % | 1.015 | -86.7 dB | +0.59 dB |
+
+Q lies between 0.961 and 1.034 at every crossing, inside the 0.96 to 1.04 of
+q_nominal, which misses only at the locked cold corner (1.068). With f0 at code
+6 centred on 2.0 MHz at tt, ff_hot_low now ends on code 1 with -2.95 %, where it
+ended on code 0 with -3.27 % before, so the fast end keeps a code of room.
 
 ## 4 THD at the locked cold and fast corners
 
@@ -180,7 +207,39 @@ PMOS, each copy chain through two mirrors) and the copy k_z3 of U3 do not, so
 the budget of 1.5% is missed at 2.10%, and the row q_sigma_budget stands in
 signoff/pending. The q_mismatch row is judged on Q of the biquad itself.
 
+## 5.2 Mismatch on revision a21bb25
+
+`make mismatch` was run once more on revision a21bb25, with the code searched
+again in each of the 30 samples by trim (build/mismatch/trim.log), and thd over
+the same 30 samples (build/mismatch/thd.log). The means and sigmas below are
+taken from the log of each sample, and least and greatest agree with the
+summary lines that signoff printed.
+
+| Figure | Mean | Sigma | Least | Greatest | No mismatch |
+|---|---|---|---|---|---|
+| Chosen code | 6.4 | 1.07 | 4 | 8 | 6 |
+| f0 error (f0_err_pct) | -0.14 % | 1.40 % | -2.04 % | +1.95 % | -0.26 % |
+| Q (q) | 0.995 | 0.023 | 0.945 | 1.042 | 1.001 |
+| BP floor (bp_floor_db) | -86.4 dB | 0.20 dB | -86.8 dB | -86.0 dB | -86.4 dB |
+| hp output DC (hp_dc_ua) | -0.10 uA | 0.49 uA | -0.97 uA | +0.84 uA | -0.07 uA |
+| bp output DC (bp_dc_ua) | +0.00 uA | 0.35 uA | -0.60 uA | +0.83 uA | -0.07 uA |
+| lp output DC (lp_dc_ua) | +2.11 uA | 1.39 uA | -0.08 uA | +4.79 uA | +2.07 uA |
+| BP THD (thd_dbc) | -50.4 dBc | 3.2 dB | -58.0 dBc | -43.5 dBc | -51.0 dBc |
+| Tone gain (tone_gain_db) | +0.36 dB | 0.13 dB | +0.03 dB | +0.65 dB | +0.41 dB |
+
+With the code searched again Q has a sigma of 2.3%, against 3.5% on revision
+b5504fc, and its mean less three sigma is 0.927. The q_mismatch row of CI,
+taken at the reset code in the lp testbench, gave 0.928 to 1.069 at 3 sigma in
+the clean-clone CI run of the same revision. The lp output DC, which shows the
+DC that the U2 pair carries, spreads with a sigma of 1.39 uA against 1.65 uA
+before. BP THD still spreads by 3.2 dB, and its mean plus three sigma is
+-40.9 dBc, just inside the row. The worst sample is -43.5 dBc at 2 uA of DC.
+
 ## 6 Compliance
+
+On revision a21bb25 every sample of section 5.2 and every crossing of section
+3.1 meets the rows that those runs measure, and Q stays inside 0.9 to 1.1 in
+all 30 samples. The rest of this section belongs to the earlier revisions.
 
 At the nine crossings every measured row of section 1 is met. The BP floor is at
 most -85.5 dB, so the stretch row of -70 dB is met as well. The narrowest margins

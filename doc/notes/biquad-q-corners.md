@@ -29,7 +29,11 @@ passed) and run through trim, which gave 0.960 at slow (code 12) and 1.068 at
 cold (code 2), a ratio of 1.112, and a BP peak of +1.19 dB at cold. The lead
 does not set the spread, and none of the three was kept.
 
-The spread therefore stays, and q_nominal is listed in signoff/pending with its
-figures from the sign-off run. The cause not yet tested is the part of the loop
+The spread therefore stays. After the ccta copies were enlarged and Q was
+centred at tt with a3 of ccta_in, the clean-clone CI run of revision a21bb25
+gave Q = 1.001 at tt (code 6), 0.962 at slow (code 12), 1.005 at fast (code 1)
+and 1.068 at cold (code 2), and trim at the nine crossings on the same revision
+gave 0.961 to 1.034. q_nominal misses at cold only and is listed in
+signoff/pending. The cause not yet tested is the part of the loop
 that changes with the tail current at the tuned code (code 2 at cold against
 code 12 at slow), such as the DC that the U2 pair carries off balance.
