@@ -240,4 +240,4 @@ prints.
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
-| doc/ | the datasheet and its table generator, design review table, corner and mismatch record, model records, the tune_reg description, plots, and notes on the design failures met |
+| doc/ | the datasheet and its table generator, the CPU-time table generator (cpu_table.py), design review table, corner and mismatch record, model records, the tune_reg description, plots, and notes on the design failures met |
