@@ -199,7 +199,10 @@ tune_reg drove thd.
 clean-clone CI run of revision a21bb25 with an empty HOME, and ended in SIGNOFF
 PASS for signoff/ccta.toml and SIGNOFF OPEN for signoff/pilot_bpf.toml. Its
 spec stage took 881 s and its faults stage 267 s. Records outside CI ran beside
-it at the lowest priority (nice 19), so the figure is an upper bound. Each
+it at the lowest priority (nice 19), so the figure is an upper bound. A second
+clean-clone run on revision 374c62c, which changes only documents and the
+pending list, took 20.9 minutes (1251 s) with the same verdicts and every
+planted fault caught. Each
 testbench runs up to four ngspice runs at once, each on one thread
 (doc/notes/ci-wall-time.md).
 
