@@ -33,13 +33,15 @@ sim: gds logic model
 	  grep -E "^$$bench tt:|^row " build/sim_$$bench.log; \
 	done
 
-# ---- drawn ccta --------------------------------------------------------------
+# ---- drawn cells -------------------------------------------------------------
+DRAWN := ccta
+
 gds:
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/ccta.py
+	@for cell in $(DRAWN); do $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
 
 png: gds
-	$(KLAYOUT) -zz -r layout/png.py
+	@for cell in $(DRAWN); do $(KLAYOUT) -zz -rd cell=$$cell -r layout/png.py || exit 1; done
 
 # ---- synthesised tune_reg ----------------------------------------------------
 logic: $(LOGIC_NETLIST)

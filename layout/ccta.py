@@ -5,13 +5,8 @@
 import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build/gds/ccta.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Devices of spice/ccta.spice
@@ -81,6 +76,8 @@ CAPS = [("XCint", "z",    "vss",  47.15, 47.15),
         ("XCbp",  "vdd",  "bpo",  10,    10)]
 RESISTOR = ("XRc", "vc", "x", 0.5, 70)
 
+# The running-state check reads the tail node.
+PROBED = ["gt"]
 PORTS = ("vdd vss y x xs z zr op1 op2 on1 itail vref vbn vcn vbp vcp "
          "bpo bpg bno bng").split()
 
@@ -133,57 +130,19 @@ ROWS = [
 ]
 
 # ------------------------------------------------------------------------------
-# Layers and drawing rules
+# Transistors, resistor and well ties
 # ------------------------------------------------------------------------------
 
-LAYERS = {"activ": (1, 0),   "poly": (5, 0),     "cont": (6, 0),    "m1": (8, 0),
-          "m2": (10, 0),     "psd": (14, 0),     "via1": (19, 0),   "via2": (29, 0),
-          "m3": (30, 0),     "nwell": (31, 0),   "via3": (49, 0),   "m4": (50, 0),
-          "m4pin": (50, 2),  "m4text": (50, 25), "via4": (66, 0),   "m5": (67, 0),
-          "topvia1": (125, 0), "tm1": (126, 0)}
+# Every terminal becomes a drop, carried up on Metal2 into the channel above
+# its row.
 
 PIECE_GAP   = 0.5     # Activ to Activ inside one well
 WELL_GAP    = 5.0     # NWell groups of different nets, NW.b1 with margin
 TAP_OFFSET  = 1.0     # room for the tie drop left of a group
 ROW_GAP     = 3.0     # last track to the next row
 TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.3
-DROP_WIDTH  = 0.2
-VIA         = 0.19
-GRID        = 0.005
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ccta")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
-    return cell
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-# ------------------------------------------------------------------------------
-# Transistors, resistor and well ties
-# ------------------------------------------------------------------------------
-
-# Every terminal becomes a drop, a Via1 at (x, y) carried up on Metal2 into the
-# channel above its row. The kit's MOS PCells draw no gate contact, so a poly
-# bar with one contact per finger is added above every piece.
-
+cell = Drawing("ccta")
 drops = []          # (row, x, y, net)
 row_tops = []
 drawn = {name: 0.0 for name in DEVICES}
@@ -197,41 +156,16 @@ def mos_piece(row, kind, well, piece, x, y):
     else:
         _, drain, gate, source, _, length = DEVICES[name]
         drawn[name] += fingers * width
-    cell = place("nmosHV" if kind == "n" else "pmosHV",
-                 {"w": um(fingers * width), "l": um(length), "ng": fingers}, x, y)
-    strips = sorted(shape.dbox.center().x for shape in cell.shapes(layer["m1"]).each())
-    fingers_poly = sorted(shape.dbox for shape in cell.shapes(layer["poly"]).each())
-
-    for index, strip_x in enumerate(strips):
-        net = source if index % 2 == 0 else drain
-        box("m1", x + strip_x - 0.145, y + width - 0.345, x + strip_x + 0.145, y + width - 0.055)
-        drops.append((row, x + strip_x, y + width - 0.2, net))
-
-    bar = y + width + 0.33
-    box("poly", x + fingers_poly[0].left, bar - 0.15, x + fingers_poly[-1].right, bar + 0.15)
-    for poly in fingers_poly:
-        square("cont", x + poly.center().x, bar, 0.16)
-    box("m1", x + fingers_poly[0].center().x - 0.2, bar - 0.13,
-        x + fingers_poly[-1].center().x + 0.2, bar + 0.13)
-    drops.append((row, x + fingers_poly[fingers // 2].center().x, bar, gate))
-    return x + cell.dbbox_per_layer(layer["activ"]).right
+    right, piece_drops = cell.mos(kind, x, y, fingers, width, length, drain, gate, source)
+    drops.extend((row,) + drop for drop in piece_drops)
+    return right
 
 
 def resistor_piece(row, x, y):
     _, end_a, end_b, width, length = RESISTOR
-    place("rppd", {"w": um(width), "l": um(length), "b": 0}, x + length + 0.61, y + 0.18, 1)
-    drops.append((row, x + 0.33, y + 0.43, end_b))
-    drops.append((row, x + length + 0.89, y + 0.43, end_a))
-    return x + length + 1.22
-
-
-def tie(kind, x0, x1, y):
-    box("activ", x0, y - 0.25, x1, y + 0.25)
-    box("m1", x0, y - 0.25, x1, y + 0.25)
-    for index in range(int((x1 - x0 - 0.2) / 0.36)):
-        square("cont", x0 + 0.18 + index * 0.36, y, 0.16)
-    if kind == "n":
-        box("psd", x0 - 0.05, y - 0.3, x1 + 0.05, y + 0.3)
+    right, piece_drops = cell.rppd(x, y, width, length, end_a, end_b)
+    drops.extend((row,) + drop for drop in piece_drops)
+    return right
 
 
 y = 0.0
@@ -250,12 +184,12 @@ for row, (kind, groups) in enumerate(ROWS):
         right = x - PIECE_GAP
 
         # tie under the group, fed from its left end
-        tie(kind, left, right, y - 1.15)
+        cell.tie(kind, left, right, y - 1.15)
         drops.append((row, left + 0.4, y - 1.15, well))
         if kind == "p":
             well_top = y + max(piece[2] for piece in pieces) + 0.7
-            box("nwell", left - 0.6, y - 1.9, right + 0.7, well_top)
-            box("psd", left + TAP_OFFSET - 0.2, y - 0.42, right + 0.2, well_top - 0.1)
+            cell.box("nwell", left - 0.6, y - 1.9, right + 0.7, well_top)
+            cell.box("psd", left + TAP_OFFSET - 0.2, y - 0.42, right + 0.2, well_top - 0.1)
         x = right + WELL_GAP
 
     row_tops.append(y + height + 0.6)
@@ -290,13 +224,12 @@ for row, base in enumerate(row_tops):
 # led left to its net's spine, the bottom plate on Metal5 and the top plate on
 # TopMetal1.
 
-block = top.dbbox()
+block = cell.bbox()
 cap_x = block.right + 3.0
 cap_y = block.bottom
 straps = []         # (net, y, metal, plate edge)
 for name, top_net, bottom_net, w, l in CAPS:
-    cell = place("cmim", {"w": um(w), "l": um(l)}, cap_x + 0.6, cap_y + 0.6)
-    top_plate = cap_x + 0.6 + cell.dbbox_per_layer(layer["tm1"]).left
+    top_plate = cell.cmim(cap_x, cap_y, w, l)
     straps.append((bottom_net, cap_y + 2.0, "m5", cap_x + 0.6))
     straps.append((top_net, cap_y + l - 2.0, "tm1", top_plate + 1.0))
     cap_y += l + 4.2
@@ -317,62 +250,38 @@ channels = {}
 for row, net in tracks:
     channels[net] = channels.get(net, 0) + 1
 spine_nets = sorted({net for net, count in channels.items() if count > 1}
-                    | set(PORTS) | {strap[0] for strap in straps}, key=mean_drop)
+                    | set(PORTS) | set(PROBED) | {strap[0] for strap in straps}, key=mean_drop)
 pitch = (block.width() - 2.0) / len(spine_nets)
 assert pitch >= TRACK_PITCH
-spine_x = {net: round((block.left + 1.0 + pitch * (index + 0.5)) / GRID) * GRID
+spine_x = {net: snap(block.left + 1.0 + pitch * (index + 0.5))
            for index, net in enumerate(spine_nets)}
 
 # ------------------------------------------------------------------------------
 # Wiring
 # ------------------------------------------------------------------------------
 
-# drops
 for row, x, y, net in drops:
-    track = tracks[(row, net)]
-    square("via1", x, y, VIA)
-    box("m2", x - DROP_WIDTH / 2, y - 0.145, x + DROP_WIDTH / 2, track + 0.145)
-    square("via2", x, track, VIA)
+    cell.drop(x, y, tracks[(row, net)])
 
-# tracks
 for (row, net), y in tracks.items():
     ends = [drop[1] for drop in drops if drop[0] == row and drop[3] == net]
     if net in spine_x:
         ends.append(spine_x[net])
-        square("via3", spine_x[net], y, VIA)
-    left = min(ends) - 0.15
-    right = max(max(ends) + 0.15, left + 1.0)
-    box("m3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+    cell.track(y, min(ends), max(ends))
 
-# plate straps
 for net, y, metal, end in straps:
-    x = spine_x[net]
-    square("via4", x, y, VIA)
-    if metal == "m5":
-        box("m5", x - 0.3, y - 0.5, end, y + 0.5)
-    else:
-        square("m5", x, y, 0.62)
-        square("topvia1", x, y, 0.42)
-        box("tm1", x - 0.85, y - 0.85, end, y + 0.85)
+    cell.plate_strap(spine_x[net], y, metal, end)
 
-# spines and port labels
+# spines, with the ports and the probed tail node labelled at their top ends
 for net, x in spine_x.items():
-    ends = [y for (row, name), y in tracks.items() if name == net]
-    ends += [strap[1] for strap in straps if strap[0] == net]
-    low = min(ends) - 0.15
-    high = max(max(ends) + 0.15, low + 1.0)
-    box("m4", x - 0.15, low, x + 0.15, high)
-    if net in PORTS:
-        box("m4pin", x - 0.15, high - 0.6, x + 0.15, high)
-        top.shapes(layer["m4text"]).insert(db.DText(net, db.DTrans(x, high - 0.3)))
+    vias = [y for (row, name), y in tracks.items() if name == net]
+    ends = vias + [strap[1] for strap in straps if strap[0] == net]
+    cell.spine(x, min(ends), max(ends), vias)
+    if net in PORTS or net in PROBED:
+        cell.label(net, x, max(max(ends) + 0.15, min(ends) + 0.85) - 0.3)
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
-top.flatten(True)
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUT, options)
-print(f"{OUT}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+cell.write()
