@@ -8,6 +8,7 @@ YOSYS           ?= yosys
 OPENVAF         ?= openvaf
 export PDK_ROOT ?= /opt/pdk
 CONFIG          := signoff/pilot_bpf.toml
+LEAVES          := ccta ccta_in bias tune_dac
 BENCHES         := trim thd tone stab startup model
 MODEL           := build/model/ccta.osdi
 
@@ -24,7 +25,7 @@ SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png logic flow model signoff crossings mismatch qterms model-thd model-crossings model-records clean
+.PHONY: sim test pytest gds png logic flow model signoff $(addprefix signoff-,$(LEAVES)) crossings mismatch qterms model-thd model-crossings model-records clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: gds logic model
@@ -68,11 +69,17 @@ test: pytest gds model signoff
 pytest: logic
 	$(PYTHON) -m pytest tests -q
 
+# The leaf configurations share no output and run side by side, each log
+# printed whole when it ends. The biquad extracts every leaf again, so it
+# runs after them.
 signoff: gds logic model
-	signoff run signoff/ccta.toml
+	$(MAKE) --no-print-directory -j4 -Otarget $(addprefix signoff-,$(LEAVES))
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+$(addprefix signoff-,$(LEAVES)): signoff-%:
+	signoff run signoff/$*.toml
 
 # ---- corner crossings and mismatch -------------------------------------------
 # Each run is kept by benches/record.sh beside its log. A miss or a crashed run

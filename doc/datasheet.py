@@ -5,7 +5,7 @@
 
     python3 doc/datasheet.py "clean-clone CI run of revision 1234abc" [RUNS]
 
-It reads RUNS/pilot_bpf and RUNS/ccta (RUNS defaults to build/signoff) as
+It reads the run folder of every configuration under RUNS (RUNS defaults to build/signoff) as
 `signoff run` left them, and fails on any missing row, corner or figure.
 """
 
@@ -21,23 +21,19 @@ RUNS = ROOT / "build" / "signoff"
 CORNERS = ("tt", "slow", "fast", "cold")
 
 CONFIGS = (("pilot_bpf", ("signoff/pilot_bpf.limits.toml", "signoff/pilot_bpf.toml")),
-           ("ccta", ("signoff/ccta.limits.toml", "signoff/ccta.toml")))
+           ("ccta",      ("signoff/ccta.limits.toml", "signoff/ccta.toml")),
+           ("ccta_in",   ("signoff/ccta_in.limits.toml", "signoff/ccta_in.toml")),
+           ("bias",      ("signoff/bias.limits.toml", "signoff/bias.toml")),
+           ("tune_dac",  ("signoff/tune_dac.toml",)))
+LEAVES = ("ccta", "ccta_in", "bias", "tune_dac")
 
-# What each testbench simulated. signoff marks a figure schematic while any cell
-# of its testbench is, so the column is written here from the configurations.
-SOURCE = {
-    "trim":    "transistors, U1 and U2 extracted",
-    "thd":     "transistors, U1 and U2 extracted, tune_reg netlist",
-    "tone":    "transistors, U1 and U2 extracted",
-    "lp":      "transistors, U1 and U2 extracted",
-    "stab":    "transistors, U1 and U2 extracted",
-    "startup": "transistors, U1 and U2 extracted",
-    "model":   "model, fitted to transistors with U1 and U2 extracted",
-    "logic":   "RTL in Icarus",
-    "flow":    "routed tune_reg",
-    "zgain":   "extracted ccta",
-    "ccta":    "drawn ccta",
-}
+# What a testbench simulated beyond its transistors. signoff marks a figure
+# schematic while any cell of its testbench is, so the source column is
+# written here from the layout keys of the configurations.
+KIND = {"thd":   "{cells}, tune_reg netlist",
+        "model": "model, fitted to {cells}",
+        "logic": "RTL in Icarus",
+        "flow":  "routed tune_reg"}
 
 
 # Testbenches that run once, with no process corner.
@@ -58,6 +54,45 @@ def rows_of(files):
             raise SheetError(f"{name} is missing")
         rows += tomllib.loads(path.read_text()).get("spec", [])
     return rows
+
+
+def configuration(config):
+    return tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+
+
+def drawn_cells(config):
+    """Cells of a configuration that are simulated from their layout."""
+    conf = configuration(config)
+    library = conf.get("library", {})
+    layouts = {cell: library.get("layout", "") for cell in library.get("cells", [])}
+    for cell in conf.get("cell", []):
+        if "layout" in cell:
+            layouts[cell["name"]] = cell["layout"]
+    return [cell for cell, layout in layouts.items() if layout]
+
+
+def source(config, bench):
+    """Which cells a testbench ran extracted, and which from the schematic."""
+    if bench in LEAVES:
+        return f"drawn {bench}"
+    conf = configuration(config)
+    entries = [entry for entry in conf.get("bench", []) if entry["name"] == bench]
+    if not entries:
+        raise SheetError(f"{config}: no testbench {bench}")
+    entry = entries[0]
+    drawn = drawn_cells(config)
+    if "deck" in entry:
+        return f"extracted {', '.join(drawn)}, schematics of the cells around it"
+    cells = entry.get("cell", [])
+    cells = [cells] if isinstance(cells, str) else cells
+    schematic = [cell for cell in cells if cell not in drawn]
+    if not schematic:
+        text = "transistors, every leaf extracted"
+    else:
+        extracted = [cell for cell in cells if cell in drawn]
+        text = (f"transistors, {', '.join(extracted) or 'no cell'} extracted, "
+                f"{', '.join(schematic)} from the schematic")
+    return KIND.get(bench, "{cells}").format(cells=text)
 
 
 def values_of(config):
@@ -120,8 +155,6 @@ def electrical(run):
             low = min(found)
             high = max(found)
             bench = row["figure"].split(".")[0]
-            if bench not in SOURCE:
-                raise SheetError(f"no source is written for testbench {bench}")
             unit = f" {row['unit']}" if "unit" in row else ""
             where = [low[1], high[1]]
             if "samples" in row:
@@ -130,7 +163,7 @@ def electrical(run):
                 where = ["one run", "one run"]
             lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} "
                          f"| {low[0]:.4g}{unit} ({where[0]}) | {high[0]:.4g}{unit} ({where[1]}) "
-                         f"| {SOURCE[bench]} |")
+                         f"| {source(config, bench)} |")
     return (f"The figures below are from the {run}. Each cell gives the figure and, in "
             "parentheses, the corner or the sample statistic that gave it.\n\n" + "\n".join(lines))
 
@@ -152,58 +185,30 @@ def offsets(run):
 
 # ---- area --------------------------------------------------------------------
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def number(text, params):
-    text = text.strip("{}'\"")
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", text)
-    if match:
-        return float(match.group(1)) * SCALE[match.group(2)]
-    try:
-        return float(eval(text, {"__builtins__": {}, "floor": lambda x: float(int(x))}, dict(params)))
-    except Exception:
-        raise SheetError(f"unreadable size {text!r}") from None
-
-
-def device_area(cell):
-    """Gate, plate and resistor area of one schematic in um2."""
-    text = (ROOT / "spice" / f"{cell}.spice").read_text()
-    params = {}
-    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE):
-        params[name] = number(value, params)
-    total = 0.0
-    for line in text.splitlines():
-        fields = line.split(";")[0].split()
-        if not fields or not fields[0].upper().startswith("X"):
-            continue
-        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
-        if not any(kind in line for kind in ("sg13_hv", "cap_cmim", "rppd")) or "w" not in sizes:
-            continue
-        total += number(sizes["w"], params) * number(sizes["l"], params) * 1e12
-    if total <= 0:
-        raise SheetError(f"no devices read in spice/{cell}.spice")
-    return total
+# The top level is not drawn. Its wiring is estimated as a channel of this
+# width around each drawn cell, taken as square.
+CHANNEL_UM = 10.0
+COUNT = {"ccta": 2, "ccta_in": 1, "bias": 1, "tune_dac": 1}
 
 
 def area(run):
-    found = values_of("ccta").get("area")
-    if not found:
-        raise SheetError("ccta: no area figure")
-    drawn = found[0][0]
-    density = drawn / device_area("ccta")
-    lines = ["| Block | Count | Area each | Source |", "|---|---|---|---|",
-             f"| ccta (U1, U2) | 2 | {drawn:.0f} um2 | drawn, bounding box from signoff |"]
-    total = 2 * drawn
-    for cell, count in (("ccta_in", 1), ("bias", 1), ("tune_dac", 1)):
-        estimate = density * device_area(cell)
-        total += count * estimate
-        lines.append(f"| {cell} | {count} | {estimate:.0f} um2 | estimate |")
-    lines.append(f"| analog part | | {total:.0f} um2 | estimate, without tune_reg and wiring |")
-    return (f"The drawn ccta measures {drawn:.0f} um2 in the {run}. The other analog "
-            "blocks are not drawn, and their areas are estimates: the device area of each "
-            "schematic (gate W L, capacitor plates and resistor bodies) times the ratio of "
-            f"drawn area to device area of the ccta ({density:.2f}).\n\n" + "\n".join(lines))
+    lines = ["| Block | Count | Area each | Source |", "|---|---|---|---|"]
+    total = wiring = 0.0
+    for cell, count in COUNT.items():
+        found = values_of(cell).get("area")
+        if not found:
+            raise SheetError(f"{cell}: no area figure")
+        drawn = found[0][0]
+        total += count * drawn
+        wiring += count * ((drawn ** 0.5 + CHANNEL_UM) ** 2 - drawn)
+        instances = " (U1, U2)" if cell == "ccta" else ""
+        lines.append(f"| {cell}{instances} | {count} | {drawn:.0f} um2 | drawn, bounding box from signoff |")
+    lines.append(f"| top-level wiring | | {wiring:.0f} um2 | estimate |")
+    lines.append(f"| analog part | | {total + wiring:.0f} um2 | drawn cells and the wiring estimate, without tune_reg |")
+    return (f"The areas of the drawn cells below are signoff's figures in the {run}. The top level "
+            "is not drawn, and its wiring is an estimate: a channel "
+            f"{CHANNEL_UM:g} um wide around each cell, taken as a square of its area. Its nets keep their "
+            "estimated wire loads in spice/pilot_bpf.spice.\n\n" + "\n".join(lines))
 
 
 def replace(text, name, body):
