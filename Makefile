@@ -34,7 +34,7 @@ sim: gds logic model
 	done
 
 # ---- drawn cells -------------------------------------------------------------
-DRAWN := ccta
+DRAWN := ccta tune_dac
 
 gds:
 	mkdir -p build/gds

@@ -1,0 +1,286 @@
+# ==============================================================================
+# tune_dac.py  Layout of the binary tail DAC
+# ==============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, snap  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Devices of spice/tune_dac.spice
+# ------------------------------------------------------------------------------
+
+W_UNIT = 1.5
+L_UNIT = 12.0
+I_REF  = 5.0
+I_UNIT = 0.987
+
+TAILS  = (1, 2, 3)
+GROUPS = (("on", 9, "vdd"), ("b0", 1, "switch0"), ("b1", 2, "switch1"),
+          ("b2", 4, "switch2"), ("b3", 8, "switch3"))
+
+# name      mos  drain      gate       source   w      l
+DEVICES = """
+XMD         n    iref       iref       vss      7.5988 12
+XMB1        n    pbias      iref       vss      1.5    12
+XMB2        p    pbias      pbias      vdd      1      4
+XMB3        p    vcasc      pbias      vdd      1      4
+XMB4        n    vcasc      vcasc      bstack   1      1
+XMB5        n    bstack     bstack     vss      1.5    12
+"""
+for bit in range(4):
+    DEVICES += f"""
+XMIP{bit}       p    code{bit}_b    code{bit}      vdd_d    1      0.45
+XMIN{bit}       n    code{bit}_b    code{bit}      vss      0.5    0.45
+XMPN{bit}       n    latch{bit}_n   code{bit}      vss      4      0.45
+XMPP{bit}       n    latch{bit}_p   code{bit}_b    vss      4      0.45
+XMLN{bit}       p    latch{bit}_n   latch{bit}_p   vdd      0.3    2
+XMLP{bit}       p    latch{bit}_p   latch{bit}_n   vdd      0.3    2
+XMW{bit}        p    latch{bit}_n   pbias      vdd      0.5    8
+XMOP{bit}       p    switch{bit}    latch{bit}_n   vdd      0.5    4
+XMON{bit}       n    switch{bit}    latch{bit}_n   vss      0.3    4
+"""
+for tail in TAILS:
+    for group, count, gate in GROUPS:
+        DEVICES += f"""
+XMS{tail}{group}     n    sink{tail}_{group}   {gate}      casc{tail}_{group}   {0.5 * count}   0.45
+XMC{tail}{group}     n    itail{tail}     vcasc      casc{tail}_{group}   {1.0 * count}   1
+"""
+        for unit in range(1, count + 1):
+            DEVICES += f"XMU{tail}{group}_{unit}  n  sink{tail}_{group}  iref  vss  {W_UNIT}  {L_UNIT}\n"
+DEVICES = {f[0]: (f[1], f[2], f[3], f[4], float(f[5]), float(f[6]))
+           for f in (line.split() for line in DEVICES.strip().splitlines() if line.strip())}
+
+# name        top      bottom  w    l
+CAPS = [("XCd_iref",  "iref",  "vss", 20,  20),
+        ("XCd_vcasc", "vcasc", "vss", 20,  20)]
+
+PROBED = []
+PORTS = "vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3".split()
+
+# ------------------------------------------------------------------------------
+# Unit array
+# ------------------------------------------------------------------------------
+
+# Every row of the array holds 2 units of each tail for one group, in the
+# order a b c c b a, so the three tails of each row share one centroid in x
+# and in y. The rows of each group are placed symmetrically about the middle
+# of the array. The one row that is shared holds the odd unit of every
+# always-on group with the b0 units, so the tails share a centroid there
+# whenever b0 is on and differ by a fraction of a pitch at code 0.
+
+ARRAY_ROWS = ["b3", "on", "b2", "on", "b3", "b1", "odd", "b3", "on", "b2", "on", "b3"]
+
+
+def array_row(index, group):
+    order = TAILS + TAILS[::-1] if index % 2 == 0 else TAILS[::-1] + TAILS
+    if group == "odd":
+        halves = [("on", order[:3]), ("b0", order[3:])]
+    else:
+        halves = [(group, order)]
+    names = []
+    for name, tails in halves:
+        for tail in tails:
+            used = [unit for unit in placed if unit.startswith(f"XMU{tail}{name}_")]
+            names.append(f"XMU{tail}{name}_{len(used) + 1}")
+            placed.append(names[-1])
+    return names
+
+
+def dummy(width, length):
+    return ("dummy", 1, width, length)
+
+
+placed = []
+unit_rows = [array_row(index, group) for index, group in enumerate(ARRAY_ROWS)]
+edge = [dummy(W_UNIT, L_UNIT)]
+dummy_row = ("n", [("vss", edge * 8)], 0)
+ARRAY = ([dummy_row]
+         + [("n", [("vss", edge + [(name, 1, W_UNIT) for name in names] + edge)], 0)
+            for names in unit_rows]
+         + [dummy_row])
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Rows run bottom to top, each (mos, well groups, extra gap above). A piece is
+# (device, fingers, finger width). The switches run at 0.5 um and the
+# cascodes at 1 um a finger, one finger for each unit of the group.
+
+
+def switched(tail):
+    pieces = []
+    for group, count, _ in GROUPS:
+        pieces += [(f"XMS{tail}{group}", count, 0.5), (f"XMC{tail}{group}", count, 1.0)]
+    return ("n", [("vss", pieces)], 0)
+
+
+SECTION_GAP = 8.0     # level shifters apart from the array
+
+ROWS = [
+    # level shifter pull-downs and output inverters
+    ("n", [("vss", [piece for bit in range(4) for piece in
+                    [(f"XMIN{bit}", 1, 0.5), (f"XMPN{bit}", 2, 2), (f"XMPP{bit}", 2, 2),
+                     (f"XMON{bit}", 1, 0.3)]])], 0),
+    # 1.2 V inverters, latch loads, pull-ups, cascode bias
+    ("p", [("vdd_d", [(f"XMIP{bit}", 1, 1) for bit in range(4)]),
+           ("vdd", [piece for bit in range(4) for piece in
+                    [(f"XMLN{bit}", 1, 0.3), (f"XMLP{bit}", 1, 0.3), (f"XMW{bit}", 1, 0.5),
+                     (f"XMOP{bit}", 1, 0.5)]]
+            + [("XMB2", 1, 1), ("XMB3", 1, 1)])], SECTION_GAP),
+    # switches and cascodes, one row for each tail
+    switched(1), switched(2), switched(3),
+    # reference diode and the unit copies of the cascode bias
+    ("n", [("vss", [("XMB5", 1, W_UNIT), ("XMD", 5, 1.52), ("XMB1", 1, W_UNIT),
+                    ("XMB4", 1, 1)])], 0),
+] + ARRAY
+
+# ------------------------------------------------------------------------------
+# Transistors and well ties
+# ------------------------------------------------------------------------------
+
+PIECE_GAP   = 0.5     # Activ to Activ inside one well
+WELL_GAP    = 5.0     # NWell groups of different nets, NW.b1 with margin
+TAP_OFFSET  = 1.0     # room for the tie drop left of a group
+ROW_GAP     = 3.0     # last track to the next row
+TRACK_PITCH = 0.6
+
+cell = Drawing("tune_dac")
+drops = []          # (row, x, y, net)
+row_tops = []
+drawn = {name: 0.0 for name in DEVICES}
+
+
+def mos_piece(row, kind, well, piece, x, y):
+    name, fingers, width = piece[:3]
+    if name == "dummy":
+        drain = gate = source = well
+        length = piece[3]
+    else:
+        _, drain, gate, source, _, length = DEVICES[name]
+        drawn[name] += fingers * width
+    right, piece_drops = cell.mos(kind, x, y, fingers, width, length, drain, gate, source)
+    drops.extend((row,) + drop for drop in piece_drops)
+    return right
+
+
+y = 0.0
+for row, (kind, groups, gap) in enumerate(ROWS):
+    x = 0.0
+    height = 0.0
+    for well, pieces in groups:
+        left = x
+        x += TAP_OFFSET
+        for piece in pieces:
+            x = mos_piece(row, kind, well, piece, x, y) + PIECE_GAP
+            height = max(height, piece[2])
+        right = x - PIECE_GAP
+
+        # tie under the group, fed from its left end
+        cell.tie(kind, left, right, y - 1.15)
+        drops.append((row, left + 0.4, y - 1.15, well))
+        if kind == "p":
+            well_top = y + max(piece[2] for piece in pieces) + 0.7
+            cell.box("nwell", left - 0.6, y - 1.9, right + 0.7, well_top)
+            cell.box("psd", left + TAP_OFFSET - 0.2, y - 0.42, right + 0.2, well_top - 0.1)
+        x = right + WELL_GAP
+
+    row_tops.append(y + height + 0.6)
+    nets = {drop[3] for drop in drops if drop[0] == row}
+    y = row_tops[-1] + 1.0 + TRACK_PITCH * len(nets) + ROW_GAP + gap
+
+# The diode is drawn at 1.52 um a finger, on the 5 nm grid, against the
+# schematic's 7.5988 um, which lvs takes within its 1%.
+for name, device in DEVICES.items():
+    assert abs(drawn[name] - device[4]) <= 1e-3 * device[4] + 1e-6, \
+        f"{name}: {drawn[name]} um drawn, {device[4]} um wanted"
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+# One Metal3 track per net above each row, in order of the net's first drop.
+
+
+def first_drop(row, net):
+    return min(drop[1] for drop in drops if drop[0] == row and drop[3] == net)
+
+
+tracks = {}         # (row, net) -> y
+for row, base in enumerate(row_tops):
+    nets = sorted({drop[3] for drop in drops if drop[0] == row}, key=lambda net: first_drop(row, net))
+    for index, net in enumerate(nets):
+        tracks[(row, net)] = base + 1.0 + TRACK_PITCH * index
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+# The capacitors stand in one column right of the transistors, beside the
+# reference. Each plate is led left to its net's spine, the bottom plate on
+# Metal5 and the top plate on TopMetal1.
+
+block = cell.bbox()
+cap_x = block.right + 3.0
+cap_y = row_tops[2]
+straps = []         # (net, y, metal, plate edge)
+for name, top_net, bottom_net, w, l in CAPS:
+    top_plate = cell.cmim(cap_x, cap_y, w, l)
+    straps.append((bottom_net, cap_y + 2.0, "m5", cap_x + 0.6))
+    straps.append((top_net, cap_y + l - 2.0, "tm1", top_plate + 1.0))
+    cap_y += l + 4.2
+
+# ------------------------------------------------------------------------------
+# Spines
+# ------------------------------------------------------------------------------
+
+# A net that reaches more than one channel, a capacitor or a port gets a
+# vertical Metal4 spine, spread over the block in order of its mean drop.
+
+
+def mean_drop(net):
+    return sum(drop[1] for drop in drops if drop[3] == net) / sum(1 for drop in drops if drop[3] == net)
+
+
+channels = {}
+for row, net in tracks:
+    channels[net] = channels.get(net, 0) + 1
+spine_nets = sorted({net for net, count in channels.items() if count > 1}
+                    | set(PORTS) | set(PROBED) | {strap[0] for strap in straps}, key=mean_drop)
+pitch = (block.width() - 2.0) / len(spine_nets)
+assert pitch >= TRACK_PITCH
+spine_x = {net: snap(block.left + 1.0 + pitch * (index + 0.5))
+           for index, net in enumerate(spine_nets)}
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+for row, x, y, net in drops:
+    cell.drop(x, y, tracks[(row, net)])
+
+for (row, net), y in tracks.items():
+    ends = [drop[1] for drop in drops if drop[0] == row and drop[3] == net]
+    if net in spine_x:
+        ends.append(spine_x[net])
+    cell.track(y, min(ends), max(ends))
+
+for net, y, metal, end in straps:
+    cell.plate_strap(spine_x[net], y, metal, end)
+
+# spines, with the ports labelled at their top ends
+for net, x in spine_x.items():
+    vias = [y for (row, name), y in tracks.items() if name == net]
+    ends = vias + [strap[1] for strap in straps if strap[0] == net]
+    cell.spine(x, min(ends), max(ends), vias)
+    if net in PORTS or net in PROBED:
+        cell.label(net, x, max(max(ends) + 0.15, min(ends) + 0.85) - 0.3)
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+cell.write()
