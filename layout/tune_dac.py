@@ -95,10 +95,12 @@ def dummy(width, length):
 
 placed = []
 unit_rows = [array_row(index, group) for index, group in enumerate(ARRAY_ROWS)]
+ARRAY_GAP = 1.5     # last track to the next row of the array
+
 edge = [dummy(W_UNIT, L_UNIT)]
-dummy_row = ("n", [("vss", edge * 8)], 0)
+dummy_row = ("n", [("vss", edge * 8)], ARRAY_GAP)
 ARRAY = ([dummy_row]
-         + [("n", [("vss", edge + [(name, 1, W_UNIT) for name in names] + edge)], 0)
+         + [("n", [("vss", edge + [(name, 1, W_UNIT) for name in names] + edge)], ARRAY_GAP)
             for names in unit_rows]
          + [dummy_row])
 
@@ -106,25 +108,27 @@ ARRAY = ([dummy_row]
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Rows run bottom to top, each (mos, well groups, extra gap above). A piece is
-# (device, fingers, finger width). The switches run at 0.5 um and the
-# cascodes at 1 um a finger, one finger for each unit of the group.
+# Rows run bottom to top, each (mos, well groups, space from its last track
+# to the next row). A piece is (device, fingers, finger width). The switches
+# run at 0.5 um and the cascodes at 1 um a finger, one finger for each unit
+# of the group.
+
+ROW_GAP     = 3.0
+SECTION_GAP = 11.0    # level shifters apart from the array
 
 
 def switched(tail):
     pieces = []
     for group, count, _ in GROUPS:
         pieces += [(f"XMS{tail}{group}", count, 0.5), (f"XMC{tail}{group}", count, 1.0)]
-    return ("n", [("vss", pieces)], 0)
+    return ("n", [("vss", pieces)], ROW_GAP)
 
-
-SECTION_GAP = 8.0     # level shifters apart from the array
 
 ROWS = [
     # level shifter pull-downs and output inverters
     ("n", [("vss", [piece for bit in range(4) for piece in
                     [(f"XMIN{bit}", 1, 0.5), (f"XMPN{bit}", 2, 2), (f"XMPP{bit}", 2, 2),
-                     (f"XMON{bit}", 1, 0.3)]])], 0),
+                     (f"XMON{bit}", 1, 0.3)]])], ROW_GAP),
     # 1.2 V inverters, latch loads, pull-ups, cascode bias
     ("p", [("vdd_d", [(f"XMIP{bit}", 1, 1) for bit in range(4)]),
            ("vdd", [piece for bit in range(4) for piece in
@@ -135,7 +139,7 @@ ROWS = [
     switched(1), switched(2), switched(3),
     # reference diode and the unit copies of the cascode bias
     ("n", [("vss", [("XMB5", 1, W_UNIT), ("XMD", 5, 1.52), ("XMB1", 1, W_UNIT),
-                    ("XMB4", 1, 1)])], 0),
+                    ("XMB4", 1, 1)])], ROW_GAP),
 ] + ARRAY
 
 # ------------------------------------------------------------------------------
@@ -145,12 +149,13 @@ ROWS = [
 PIECE_GAP   = 0.5     # Activ to Activ inside one well
 WELL_GAP    = 5.0     # NWell groups of different nets, NW.b1 with margin
 TAP_OFFSET  = 1.0     # room for the tie drop left of a group
-ROW_GAP     = 3.0     # last track to the next row
 TRACK_PITCH = 0.6
 
 cell = Drawing("tune_dac")
 drops = []          # (row, x, y, net)
+row_bottoms = []
 row_tops = []
+row_rights = []
 drawn = {name: 0.0 for name in DEVICES}
 
 
@@ -168,7 +173,7 @@ def mos_piece(row, kind, well, piece, x, y):
 
 
 y = 0.0
-for row, (kind, groups, gap) in enumerate(ROWS):
+for row, (kind, groups, space) in enumerate(ROWS):
     x = 0.0
     height = 0.0
     for well, pieces in groups:
@@ -188,9 +193,11 @@ for row, (kind, groups, gap) in enumerate(ROWS):
             cell.box("psd", left + TAP_OFFSET - 0.2, y - 0.42, right + 0.2, well_top - 0.1)
         x = right + WELL_GAP
 
+    row_bottoms.append(y)
     row_tops.append(y + height + 0.6)
+    row_rights.append(x - WELL_GAP)
     nets = {drop[3] for drop in drops if drop[0] == row}
-    y = row_tops[-1] + 1.0 + TRACK_PITCH * len(nets) + ROW_GAP + gap
+    y = row_tops[-1] + 1.0 + TRACK_PITCH * len(nets) + space
 
 # The diode is drawn at 1.52 um a finger, on the 5 nm grid, against the
 # schematic's 7.5988 um, which lvs takes within its 1%.
@@ -219,26 +226,29 @@ for row, base in enumerate(row_tops):
 # Capacitors
 # ------------------------------------------------------------------------------
 
-# The capacitors stand in one column right of the transistors, beside the
-# reference. Each plate is led left to its net's spine, the bottom plate on
-# Metal5 and the top plate on TopMetal1.
+# The capacitors stand in one column right of the switch rows, inside the
+# width of the array. Each plate is led left to its net's spine, the bottom
+# plate on Metal5 and the top plate on TopMetal1.
 
 block = cell.bbox()
-cap_x = block.right + 3.0
-cap_y = row_tops[2]
+cap_x = max(row_rights[2:5]) + 3.0
+cap_y = row_bottoms[2] - 1.0
 straps = []         # (net, y, metal, plate edge)
 for name, top_net, bottom_net, w, l in CAPS:
     top_plate = cell.cmim(cap_x, cap_y, w, l)
     straps.append((bottom_net, cap_y + 2.0, "m5", cap_x + 0.6))
     straps.append((top_net, cap_y + l - 2.0, "tm1", top_plate + 1.0))
     cap_y += l + 4.2
+assert cap_y - 4.2 + 1.0 < row_bottoms[5] - 1.5, "the capacitors reach the reference row"
 
 # ------------------------------------------------------------------------------
 # Spines
 # ------------------------------------------------------------------------------
 
 # A net that reaches more than one channel, a capacitor or a port gets a
-# vertical Metal4 spine, spread over the block in order of its mean drop.
+# vertical Metal4 spine, spread left of the capacitors in order of its mean
+# drop. A spine under a capacitor would land its plate strap on the bottom
+# plate.
 
 
 def mean_drop(net):
@@ -250,7 +260,7 @@ for row, net in tracks:
     channels[net] = channels.get(net, 0) + 1
 spine_nets = sorted({net for net, count in channels.items() if count > 1}
                     | set(PORTS) | set(PROBED) | {strap[0] for strap in straps}, key=mean_drop)
-pitch = (block.width() - 2.0) / len(spine_nets)
+pitch = (cap_x - block.left - 2.0) / len(spine_nets)
 assert pitch >= TRACK_PITCH
 spine_x = {net: snap(block.left + 1.0 + pitch * (index + 0.5))
            for index, net in enumerate(spine_nets)}
