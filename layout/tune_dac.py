@@ -13,7 +13,7 @@ from draw import Drawing, snap  # noqa: E402
 # ------------------------------------------------------------------------------
 
 W_UNIT = 1.5
-L_UNIT = 12.0
+L_UNIT = 12
 I_REF  = 5.0
 I_UNIT = 0.987
 
@@ -21,43 +21,42 @@ TAILS  = (1, 2, 3)
 GROUPS = (("on", 9, "vdd"), ("b0", 1, "switch0"), ("b1", 2, "switch1"),
           ("b2", 4, "switch2"), ("b3", 8, "switch3"))
 
-# name      mos  drain      gate       source   w      l
-DEVICES = """
-XMD         n    iref       iref       vss      7.5988 12
-XMB1        n    pbias      iref       vss      1.5    12
-XMB2        p    pbias      pbias      vdd      1      4
-XMB3        p    vcasc      pbias      vdd      1      4
-XMB4        n    vcasc      vcasc      bstack   1      1
-XMB5        n    bstack     bstack     vss      1.5    12
+# name        mos  drain          gate           source         w       l
+DEVICES = f"""
+XMD           n    iref           iref           vss            {W_UNIT * I_REF / I_UNIT:.4f}  {L_UNIT}
+XMB1          n    pbias          iref           vss            {W_UNIT}     {L_UNIT}
+XMB2          p    pbias          pbias          vdd            1       4
+XMB3          p    vcasc          pbias          vdd            1       4
+XMB4          n    vcasc          vcasc          bstack         1       1
+XMB5          n    bstack         bstack         vss            {W_UNIT}     {L_UNIT}
 """
 for bit in range(4):
     DEVICES += f"""
-XMIP{bit}       p    code{bit}_b    code{bit}      vdd_d    1      0.45
-XMIN{bit}       n    code{bit}_b    code{bit}      vss      0.5    0.45
-XMPN{bit}       n    latch{bit}_n   code{bit}      vss      4      0.45
-XMPP{bit}       n    latch{bit}_p   code{bit}_b    vss      4      0.45
-XMLN{bit}       p    latch{bit}_n   latch{bit}_p   vdd      0.3    2
-XMLP{bit}       p    latch{bit}_p   latch{bit}_n   vdd      0.3    2
-XMW{bit}        p    latch{bit}_n   pbias      vdd      0.5    8
-XMOP{bit}       p    switch{bit}    latch{bit}_n   vdd      0.5    4
-XMON{bit}       n    switch{bit}    latch{bit}_n   vss      0.3    4
+XMIP{bit}         p    code{bit}_b        code{bit}          vdd_d          1       0.45
+XMIN{bit}         n    code{bit}_b        code{bit}          vss            0.5     0.45
+XMPN{bit}         n    latch{bit}_n       code{bit}          vss            4       0.45
+XMPP{bit}         n    latch{bit}_p       code{bit}_b        vss            4       0.45
+XMLN{bit}         p    latch{bit}_n       latch{bit}_p       vdd            0.3     2
+XMLP{bit}         p    latch{bit}_p       latch{bit}_n       vdd            0.3     2
+XMW{bit}          p    latch{bit}_n       pbias          vdd            0.5     8
+XMOP{bit}         p    switch{bit}        latch{bit}_n       vdd            0.5     4
+XMON{bit}         n    switch{bit}        latch{bit}_n       vss            0.3     4
 """
 for tail in TAILS:
     for group, count, gate in GROUPS:
         DEVICES += f"""
-XMS{tail}{group}     n    sink{tail}_{group}   {gate}      casc{tail}_{group}   {0.5 * count}   0.45
-XMC{tail}{group}     n    itail{tail}     vcasc      casc{tail}_{group}   {1.0 * count}   1
+XMS{tail}{group}        n    sink{tail}_{group}       {gate}        casc{tail}_{group}       {0.5 * count}     0.45
+XMC{tail}{group}        n    itail{tail}         vcasc          casc{tail}_{group}       {1.0 * count}     1
 """
         for unit in range(1, count + 1):
-            DEVICES += f"XMU{tail}{group}_{unit}  n  sink{tail}_{group}  iref  vss  {W_UNIT}  {L_UNIT}\n"
+            DEVICES += f"XMU{tail}{group}_{unit}    n    sink{tail}_{group}       iref           vss            {W_UNIT}     {L_UNIT}\n"
 DEVICES = {f[0]: (f[1], f[2], f[3], f[4], float(f[5]), float(f[6]))
            for f in (line.split() for line in DEVICES.strip().splitlines() if line.strip())}
 
-# name        top      bottom  w    l
+# name          top      bottom  w    l
 CAPS = [("XCd_iref",  "iref",  "vss", 20,  20),
         ("XCd_vcasc", "vcasc", "vss", 20,  20)]
 
-PROBED = []
 PORTS = "vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3".split()
 
 # ------------------------------------------------------------------------------
@@ -65,44 +64,40 @@ PORTS = "vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3".split(
 # ------------------------------------------------------------------------------
 
 # Every row of the array holds 2 units of each tail for one group, in the
-# order a b c c b a, so the three tails of each row share one centroid in x
-# and in y. The rows of each group are placed symmetrically about the middle
-# of the array. The one row that is shared holds the odd unit of every
-# always-on group with the b0 units, so the tails share a centroid there
-# whenever b0 is on and differ by a fraction of a pitch at code 0.
+# order a b c c b a, so the three tails of each row share one centroid. The
+# rows of each group lie symmetrically about the middle of the array. The
+# shared row holds the odd unit of every always-on group beside the b0
+# units, so there the tails share a centroid whenever b0 is on, and at code 0
+# they differ by at most 2/9 of a unit pitch.
 
 ARRAY_ROWS = ["b3", "on", "b2", "on", "b3", "b1", "odd", "b3", "on", "b2", "on", "b3"]
-
-
-def array_row(index, group):
-    order = TAILS + TAILS[::-1] if index % 2 == 0 else TAILS[::-1] + TAILS
-    if group == "odd":
-        halves = [("on", order[:3]), ("b0", order[3:])]
-    else:
-        halves = [(group, order)]
-    names = []
-    for name, tails in halves:
-        for tail in tails:
-            used = [unit for unit in placed if unit.startswith(f"XMU{tail}{name}_")]
-            names.append(f"XMU{tail}{name}_{len(used) + 1}")
-            placed.append(names[-1])
-    return names
+ARRAY_GAP  = 1.5      # last track to the next row of the array
 
 
 def dummy(width, length):
     return ("dummy", 1, width, length)
 
 
-placed = []
-unit_rows = [array_row(index, group) for index, group in enumerate(ARRAY_ROWS)]
-ARRAY_GAP = 1.5     # last track to the next row of the array
+used = {}
 
-edge = [dummy(W_UNIT, L_UNIT)]
-dummy_row = ("n", [("vss", edge * 8)], ARRAY_GAP)
-ARRAY = ([dummy_row]
-         + [("n", [("vss", edge + [(name, 1, W_UNIT) for name in names] + edge)], ARRAY_GAP)
-            for names in unit_rows]
-         + [dummy_row])
+
+def unit(tail, group):
+    used[(tail, group)] = used.get((tail, group), 0) + 1
+    return (f"XMU{tail}{group}_{used[(tail, group)]}", 1, W_UNIT)
+
+
+def array_row(index, group):
+    order = TAILS + TAILS[::-1] if index % 2 == 0 else TAILS[::-1] + TAILS
+    if group == "odd":
+        units = [unit(tail, "on") for tail in order[:3]] + [unit(tail, "b0") for tail in order[3:]]
+    else:
+        units = [unit(tail, group) for tail in order]
+    edge = [dummy(W_UNIT, L_UNIT)]
+    return ("n", [("vss", edge + units + edge)], ARRAY_GAP)
+
+
+dummy_row = ("n", [("vss", [dummy(W_UNIT, L_UNIT)] * 8)], ARRAY_GAP)
+ARRAY = [dummy_row] + [array_row(index, group) for index, group in enumerate(ARRAY_ROWS)] + [dummy_row]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -113,8 +108,9 @@ ARRAY = ([dummy_row]
 # run at 0.5 um and the cascodes at 1 um a finger, one finger for each unit
 # of the group.
 
-ROW_GAP     = 3.0
-SECTION_GAP = 11.0    # level shifters apart from the array
+ROW_GAP      = 3.0
+SECTION_GAP  = 11.0   # level shifters apart from the array
+DIODE_FINGER = snap(W_UNIT * I_REF / I_UNIT / 5)
 
 
 def switched(tail):
@@ -138,7 +134,7 @@ ROWS = [
     # switches and cascodes, one row for each tail
     switched(1), switched(2), switched(3),
     # reference diode and the unit copies of the cascode bias
-    ("n", [("vss", [("XMB5", 1, W_UNIT), ("XMD", 5, 1.52), ("XMB1", 1, W_UNIT),
+    ("n", [("vss", [("XMB5", 1, W_UNIT), ("XMD", 5, DIODE_FINGER), ("XMB1", 1, W_UNIT),
                     ("XMB4", 1, 1)])], ROW_GAP),
 ] + ARRAY
 
@@ -199,8 +195,8 @@ for row, (kind, groups, space) in enumerate(ROWS):
     nets = {drop[3] for drop in drops if drop[0] == row}
     y = row_tops[-1] + 1.0 + TRACK_PITCH * len(nets) + space
 
-# The diode is drawn at 1.52 um a finger, on the 5 nm grid, against the
-# schematic's 7.5988 um, which lvs takes within its 1%.
+# The diode fingers lie on the 5 nm grid, 0.02% wide of the schematic's w,
+# which lvs takes within its 1%.
 for name, device in DEVICES.items():
     assert abs(drawn[name] - device[4]) <= 1e-3 * device[4] + 1e-6, \
         f"{name}: {drawn[name]} um drawn, {device[4]} um wanted"
@@ -248,7 +244,8 @@ assert cap_y - 4.2 + 1.0 < row_bottoms[5] - 1.5, "the capacitors reach the refer
 # A net that reaches more than one channel, a capacitor or a port gets a
 # vertical Metal4 spine, spread left of the capacitors in order of its mean
 # drop. A spine under a capacitor would land its plate strap on the bottom
-# plate.
+# plate. The three tails of a group have the same mean drop, so the name
+# breaks the tie, or the order would follow Python's string hashing.
 
 
 def mean_drop(net):
@@ -259,7 +256,8 @@ channels = {}
 for row, net in tracks:
     channels[net] = channels.get(net, 0) + 1
 spine_nets = sorted({net for net, count in channels.items() if count > 1}
-                    | set(PORTS) | set(PROBED) | {strap[0] for strap in straps}, key=mean_drop)
+                    | set(PORTS) | {strap[0] for strap in straps},
+                    key=lambda net: (mean_drop(net), net))
 pitch = (cap_x - block.left - 2.0) / len(spine_nets)
 assert pitch >= TRACK_PITCH
 spine_x = {net: snap(block.left + 1.0 + pitch * (index + 0.5))
@@ -286,7 +284,7 @@ for net, x in spine_x.items():
     vias = [y for (row, name), y in tracks.items() if name == net]
     ends = vias + [strap[1] for strap in straps if strap[0] == net]
     cell.spine(x, min(ends), max(ends), vias)
-    if net in PORTS or net in PROBED:
+    if net in PORTS:
         cell.label(net, x, max(max(ends) + 0.15, min(ends) + 0.85) - 0.3)
 
 # ------------------------------------------------------------------------------
