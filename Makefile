@@ -70,6 +70,7 @@ pytest: logic
 
 signoff: gds logic model
 	signoff run signoff/ccta.toml
+	signoff run signoff/tune_dac.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

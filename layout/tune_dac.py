@@ -104,26 +104,33 @@ ARRAY = [dummy_row] + [array_row(index, group) for index, group in enumerate(ARR
 # ------------------------------------------------------------------------------
 
 # Rows run bottom to top, each (mos, well groups, space from its last track
-# to the next row). A piece is (device, fingers, finger width). The switches
-# run at 0.5 um and the cascodes at 1 um a finger, one finger for each unit
-# of the group.
+# to the next row). A piece is (device, fingers, finger width).
+
+# Every finger is one more device in the extracted netlist and in every
+# biquad run, so the switches and cascodes, which sit above the unit sinks
+# and barely set the tail, take as few fingers as the 4.5 um row allows.
 
 ROW_GAP      = 3.0
 SECTION_GAP  = 11.0   # level shifters apart from the array
 DIODE_FINGER = snap(W_UNIT * I_REF / I_UNIT / 5)
 
 
+ROW_WIDTH = 4.5
+
+
 def switched(tail):
     pieces = []
     for group, count, _ in GROUPS:
-        pieces += [(f"XMS{tail}{group}", count, 0.5), (f"XMC{tail}{group}", count, 1.0)]
+        cascode_fingers = -(-count // ROW_WIDTH)
+        pieces += [(f"XMS{tail}{group}", 1, 0.5 * count),
+                   (f"XMC{tail}{group}", int(cascode_fingers), count / cascode_fingers)]
     return ("n", [("vss", pieces)], ROW_GAP)
 
 
 ROWS = [
     # level shifter pull-downs and output inverters
     ("n", [("vss", [piece for bit in range(4) for piece in
-                    [(f"XMIN{bit}", 1, 0.5), (f"XMPN{bit}", 2, 2), (f"XMPP{bit}", 2, 2),
+                    [(f"XMIN{bit}", 1, 0.5), (f"XMPN{bit}", 1, 4), (f"XMPP{bit}", 1, 4),
                      (f"XMON{bit}", 1, 0.3)]])], ROW_GAP),
     # 1.2 V inverters, latch loads, pull-ups, cascode bias
     ("p", [("vdd_d", [(f"XMIP{bit}", 1, 1) for bit in range(4)]),
@@ -219,25 +226,6 @@ for row, base in enumerate(row_tops):
         tracks[(row, net)] = base + 1.0 + TRACK_PITCH * index
 
 # ------------------------------------------------------------------------------
-# Capacitors
-# ------------------------------------------------------------------------------
-
-# The capacitors stand in one column right of the switch rows, inside the
-# width of the array. Each plate is led left to its net's spine, the bottom
-# plate on Metal5 and the top plate on TopMetal1.
-
-block = cell.bbox()
-cap_x = max(row_rights[2:5]) + 3.0
-cap_y = row_bottoms[2] - 1.0
-straps = []         # (net, y, metal, plate edge)
-for name, top_net, bottom_net, w, l in CAPS:
-    top_plate = cell.cmim(cap_x, cap_y, w, l)
-    straps.append((bottom_net, cap_y + 2.0, "m5", cap_x + 0.6))
-    straps.append((top_net, cap_y + l - 2.0, "tm1", top_plate + 1.0))
-    cap_y += l + 4.2
-assert cap_y - 4.2 + 1.0 < row_bottoms[5] - 1.5, "the capacitors reach the reference row"
-
-# ------------------------------------------------------------------------------
 # Spines
 # ------------------------------------------------------------------------------
 
@@ -246,6 +234,8 @@ assert cap_y - 4.2 + 1.0 < row_bottoms[5] - 1.5, "the capacitors reach the refer
 # drop. A spine under a capacitor would land its plate strap on the bottom
 # plate. The three tails of a group have the same mean drop, so the name
 # breaks the tie, or the order would follow Python's string hashing.
+
+SPINE_PITCH = 1.2
 
 
 def mean_drop(net):
@@ -256,10 +246,30 @@ channels = {}
 for row, net in tracks:
     channels[net] = channels.get(net, 0) + 1
 spine_nets = sorted({net for net, count in channels.items() if count > 1}
-                    | set(PORTS) | {strap[0] for strap in straps},
+                    | set(PORTS) | {cap[1] for cap in CAPS} | {cap[2] for cap in CAPS},
                     key=lambda net: (mean_drop(net), net))
-pitch = (cap_x - block.left - 2.0) / len(spine_nets)
-assert pitch >= TRACK_PITCH
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+# The capacitors stand in one column right of the switch rows and the
+# spines, inside the width of the array. Each plate is led left to its net's
+# spine, the bottom plate on Metal5 and the top plate on TopMetal1.
+
+block = cell.bbox()
+cap_x = max(max(row_rights[2:5]), block.left + 2.0 + SPINE_PITCH * len(spine_nets)) + 3.0
+cap_y = row_bottoms[2] - 1.0
+straps = []         # (net, y, metal, plate edge)
+for name, top_net, bottom_net, w, l in CAPS:
+    top_plate = cell.cmim(cap_x, cap_y, w, l)
+    straps.append((bottom_net, cap_y + 2.0, "m5", cap_x + 0.6))
+    straps.append((top_net, cap_y + l - 2.0, "tm1", top_plate + 1.0))
+    cap_y += l + 4.2
+assert cap_y - 4.2 + 1.0 < row_bottoms[5] - 1.5, "the capacitors reach the reference row"
+assert cell.bbox().right <= block.right, "the capacitors stand out of the array"
+
+pitch = (cap_x - 3.0 - block.left - 2.0) / len(spine_nets)
 spine_x = {net: snap(block.left + 1.0 + pitch * (index + 0.5))
            for index, net in enumerate(spine_nets)}
 
