@@ -107,23 +107,19 @@ ARRAY = [dummy_row] + [array_row(index, group) for index, group in enumerate(ARR
 # to the next row). A piece is (device, fingers, finger width).
 
 # Every finger is one more device in the extracted netlist and in every
-# biquad run, so the switches and cascodes, which sit above the unit sinks
-# and barely set the tail, take as few fingers as the 4.5 um row allows.
+# biquad run, so each switch is one finger. The cascodes keep one 1 um finger
+# a unit, the width of their bias copy XMB4, because with 4.5 um fingers
+# every tail fell by 0.02%.
 
 ROW_GAP      = 3.0
 SECTION_GAP  = 11.0   # level shifters apart from the array
 DIODE_FINGER = snap(W_UNIT * I_REF / I_UNIT / 5)
 
 
-ROW_WIDTH = 4.5
-
-
 def switched(tail):
     pieces = []
     for group, count, _ in GROUPS:
-        cascode_fingers = -(-count // ROW_WIDTH)
-        pieces += [(f"XMS{tail}{group}", 1, 0.5 * count),
-                   (f"XMC{tail}{group}", int(cascode_fingers), count / cascode_fingers)]
+        pieces += [(f"XMS{tail}{group}", 1, 0.5 * count), (f"XMC{tail}{group}", count, 1.0)]
     return ("n", [("vss", pieces)], ROW_GAP)
 
 
