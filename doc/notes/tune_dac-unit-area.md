@@ -11,9 +11,9 @@ The figures below are from dacmatch.sp over 30 fixed-seed samples at tt (`signof
 | 1 um by 8 um | 8 um2 | 0.77% | 0.32% | 1.73% |
 | 1.5 um by 12 um | 18 um2 | 0.52% | 0.21% | 1.16% |
 | 2 um by 16 um | 32 um2 | 0.39% | 0.16% | 0.87% |
-| 1.5 um by 12 um, extracted layout of 6e68040 | 18 um2 | 0.59% | 0.26% | 1.38% |
+| 1.5 um by 12 um, extracted layout of 666d5f2 | 18 um2 | 0.57% | 0.22% | 1.22% |
 
-The spread falls with the square root of the unit area, as expected for threshold mismatch. The extracted figure differs from the schematic one by the sampling error of 30 samples, because each run draws its devices in another order.
+The extracted row is the dacmatch row of `signoff run signoff/tune_dac.toml`. The spread falls with the square root of the unit area, as expected for threshold mismatch. The extracted figure differs from the schematic one by the sampling error of 30 samples, because the extracted netlist lists its devices in another order and so gives each unit another draw. Without mismatch the three tails are equal to within 1e-9 % at every corner, because the extracted netlist adds only capacitance.
 
 ## 2 Code steps and the iref node
 
@@ -34,3 +34,16 @@ At the 15 to 0 step iref falls by 62 mV (56 mV with the first-cut unit) and at t
 ## 3 Headroom
 
 The tail headroom at the slow corner (ss, 2.97 V, -40 C, wcs) is from a copy of tune_dac_codes.sp with the slow models and supplies, with its compliance sweep taken down to 0.6 V. On the CCTA tail loads the lowest pin voltage is 1.68 V at code 15. With the pin forced, the tail current at codes 6 and 15 moves by 0.49% from 0.6 V to 2.8 V (0.80% with the first-cut unit), so the stack keeps more than 1 V of margin. The systematic error of every tail against I_u (N0 + code) is 0.17% at slow for both units.
+
+## 4 Tuning with the drawn cell
+
+The tails set g_m1 = g_m2 = g_m3, so the f0 of every code must stay where the schematic put it. trim was run at tt and at slow (`signoff sim signoff/pilot_bpf.toml trim`) with the schematic tune_dac of beb866c and with the extracted tune_dac of df51d19, ccta extracted in both. The results are given in the following table.
+
+| Corner | tune_dac | code | f0_err_pct | q | f0_untrimmed_mhz | f0 of the 16 codes against beb866c |
+|---|---|---|---|---|---|---|
+| tt | schematic, beb866c | 6 | -0.257 | 1.0012 | 1.9949 | |
+| tt | extracted, df51d19 | 6 | -0.258 | 1.0012 | 1.9948 | -0.005% to 0% |
+| slow | schematic, beb866c | 12 | 0.659 | 0.9620 | 1.6422 | |
+| slow | extracted, df51d19 | 12 | 0.669 | 0.9620 | 1.6424 | +0.005% to +0.012% |
+
+The fast and cold corners were not run with the drawn cell.
