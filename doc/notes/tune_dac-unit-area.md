@@ -4,14 +4,14 @@ The unit sinks of tune_dac are 1.5 um by 12 um (18 um2). The first cut used 1 um
 
 ## 1 Tail match
 
-The figures below are from dacmatch.sp over 30 fixed-seed samples at tt (`signoff sim signoff/tune_dac.toml dacmatch --corner tt --schematic`). The 1 um by 8 um row is the schematic of beb866c. The other sizes are the schematic of 6e68040 with w_unit and l_unit set as listed. The figure is the largest spread (max - min) / mean of itail1 to itail3 at codes 0, 6 and 15, and code 0 (nine units a tail) is the worst code in every sample set.
+The figures below are from dacmatch.sp over 30 fixed-seed samples at tt (`signoff sim signoff/tune_dac.toml dacmatch --corner tt --schematic`). The 1 um by 8 um row is the schematic of beb866c. The other sizes are the schematic of 6e68040 with w_unit and l_unit set as listed. The figure is the largest spread (max - min) / mean of itail1 to itail3 at codes 0, 6 and 15, and code 0 (nine units a tail) gives the widest spread of the three codes.
 
 | Unit | Area | Mean | Sigma | Mean + 3 sigma |
 |---|---|---|---|---|
 | 1 um by 8 um | 8 um2 | 0.77% | 0.32% | 1.73% |
 | 1.5 um by 12 um | 18 um2 | 0.52% | 0.21% | 1.16% |
 | 2 um by 16 um | 32 um2 | 0.39% | 0.16% | 0.87% |
-| 1.5 um by 12 um, extracted layout of 666d5f2 | 18 um2 | 0.57% | 0.22% | 1.22% |
+| 1.5 um by 12 um, extracted layout of df51d19 | 18 um2 | 0.56% | 0.24% | 1.29% |
 
 The extracted row is the dacmatch row of `signoff run signoff/tune_dac.toml`. The spread falls with the square root of the unit area, as expected for threshold mismatch. The extracted figure differs from the schematic one by the sampling error of 30 samples, because the extracted netlist lists its devices in another order and so gives each unit another draw. Without mismatch the three tails are equal to within 1e-9 % at every corner, because the extracted netlist adds only capacitance.
 
