@@ -65,7 +65,8 @@ PORTS = "vdd vss vdd_d code0 code1 code2 code3 iref itail1 itail2 itail3".split(
 
 # Every row of the array holds 2 units of each tail for one group, in the
 # order a b c c b a, so the three tails of each row share one centroid. The
-# rows of each group lie symmetrically about the middle of the array. The
+# rows of b2, b3 and the always-on groups lie symmetrically about the middle
+# of the array, and b1 and the shared row take the two middle rows. The
 # shared row holds the odd unit of every always-on group beside the b0
 # units, so there the tails share a centroid whenever b0 is on, and at code 0
 # they differ by at most 2/9 of a unit pitch.
