@@ -34,7 +34,7 @@ sim: gds logic model
 	done
 
 # ---- drawn cells -------------------------------------------------------------
-DRAWN := ccta
+DRAWN := ccta ccta_in
 
 gds:
 	mkdir -p build/gds
@@ -70,6 +70,7 @@ pytest: logic
 
 signoff: gds logic model
 	signoff run signoff/ccta.toml
+	signoff run signoff/ccta_in.toml
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

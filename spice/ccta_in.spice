@@ -127,18 +127,4 @@ XMs12  s12   pt2   s12s  vdd   sg13_hv_pmos  w=4u   l=0.5u
 XMs12c op2   vcp   s12   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
 XRs12  vdd   s12s  vss   rppd                w=1u   l=30u
 
-* ---- wire loads --------------------------------------------------------------
-XCwvg  vg    vss   cparasitic  c=3f
-XCwx   x     vss   cparasitic  c=10f
-XCwz   z     vss   cparasitic  c=5f
-XCwpz  pz    vss   cparasitic  c=2f
-XCwnz  nz    vss   cparasitic  c=2f
-XCwbp  bpo   vss   cparasitic  c=2f
-XCwbn  bno   vss   cparasitic  c=2f
-XCwd1  d1    vss   cparasitic  c=3f
-XCwd2  d2    vss   cparasitic  c=3f
-XCwt1  pt1   vss   cparasitic  c=3f
-XCwt2  pt2   vss   cparasitic  c=3f
-XCwgt  gt    vss   cparasitic  c=2f
-
 .ends
