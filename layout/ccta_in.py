@@ -107,8 +107,8 @@ RESISTORS = {f[0]: (f[1], f[2], float(f[3]), float(f[4]))
 MILLER = ("XRc", "vc", "x", 0.5, 4)
 
 # name      top    bottom  w      l
-CAPS = [("XCc",   "vg",   "vc",   22,    22),
-        ("XCz",   "z",    "vss",  8,     8),
+MILLER_CAP = ("XCc", "vg",   "vc",   22,    22)
+CAPS = [("XCz",   "z",    "vss",  8,     8),
         ("XCbn",  "bno",  "vss",  10,    10),
         ("XCbp",  "vdd",  "bpo",  10,    10)]
 
@@ -158,34 +158,35 @@ ROWS = [
             + [resistor_dummy(50), resistor_dummy(30)]
             + [resistor("XR" + name[2:]) for name in PMOS_FAMILY]
             + [resistor_dummy(30), ("XRc",)])]),
+    # X sink cascode, error tail, PMOS booster
+    ("n", [("vss", [("XMxnc", 9, 8), ("XMet", 1, 8), ("XMbps", 1, 4), ("XMbpl", 1, 4),
+                    ("XMbpf", 5, 4)])]),
     # NMOS mirrors of d1 and d2, error pair, power-down sink
     ("n", [("vss", [dummy(1.25, 0.5)]
             + mirrored(NMOS_FAMILY, 1.25, {"XMk21": 1.4, "XMk21/2": 1.35})
             + [dummy(1.25, 0.5), ("XMe1", 1, 4), ("XMe2", 1, 4), ("XMbna", 1, 0.6),
                ("XMpd", 1, 1)])]),
-    # mirror cascodes, X and Z sinks interleaved
-    ("n", [("vss", [(name + "c", 2, 4) for name in NMOS_FAMILY]
+    # mirror cascodes, Z sink cascode, X and Z sinks interleaved
+    ("n", [("vss", [(name + "c", 2, 4) for name in NMOS_FAMILY] + [("XMznc", 1, 4)]
             + [(name, 1, DEVICES[name][4]) for name in SINKS])]),
-    # sink cascodes, error tail, PMOS booster
-    ("n", [("vss", [("XMxnc", 9, 8), ("XMznc", 1, 4), ("XMet", 1, 8), ("XMbps", 1, 4),
-                    ("XMbpl", 1, 4), ("XMbpf", 5, 4)])]),
+    # transconductor pair next to the NMOS mirror rows, tail, booster follower
+    ("p", [("gt", [dummy(2, 0.5)] + mirrored(["XMg1", "XMg2"], 2) + [dummy(2, 0.5)]),
+           ("vdd", [("XMtd", 2, 4), ("XMt", 2, 4)]),
+           ("sfn", [("XMbnf", 5, 4)])]),
     # PMOS mirrors of pt1 and pt2, error loads, NMOS booster
     ("p", [("vdd", [dummy(2, 0.5)]
             + mirrored(PMOS_FAMILY, 2, {"XMs31": 2.2, "XMs31/2": 2.2})
             + [dummy(2, 0.5), ("XMel1", 1, 4), ("XMel2", 1, 4), ("XMbns", 2, 3.5),
                ("XMbnl", 2, 3.5), ("XMbpa", 1, 1.2)])]),
-    # mirror cascodes, tail
-    ("p", [("vdd", [(name + "c", 2, 7) for name in PMOS_FAMILY]
-            + [("XMtd", 2, 4), ("XMt", 2, 4)])]),
+    # PMOS mirror cascodes
+    ("p", [("vdd", [(name + "c", 2, 7) for name in PMOS_FAMILY])]),
     # X and Z sources in common centroid, Z source cascode
     ("p", [("vdd", [dummy(8, 0.5)]
             + [(name, 1, 8) for name in ["XMxp", "XMzp", "XMzp", "XMxp",
                                           "XMzp", "XMxp", "XMxp", "XMzp"]]
             + [dummy(8, 0.5), ("XMzpc", 1, 8)])]),
-    # X source cascode, transconductor pair, booster follower
-    ("p", [("vdd", [("XMxpc", 18, 7)]),
-           ("gt", [dummy(2, 0.5)] + mirrored(["XMg1", "XMg2"], 2) + [dummy(2, 0.5)]),
-           ("sfn", [("XMbnf", 5, 4)])]),
+    # X source cascode
+    ("p", [("vdd", [("XMxpc", 18, 7)])]),
 ]
 
 # ------------------------------------------------------------------------------
@@ -205,6 +206,7 @@ TRACK_PITCH  = 0.6
 cell = Drawing("ccta_in")
 drops = []          # (row, x, y, net)
 row_tops = []
+row_rights = []
 drawn = {name: 0.0 for name in DEVICES}
 drawn_resistors = {}
 
@@ -279,6 +281,7 @@ for row, (kind, groups) in enumerate(ROWS):
         x = right + WELL_GAP
 
     row_tops.append(y + height + 0.6)
+    row_rights.append(x - WELL_GAP)
     nets = {drop[3] for drop in drops if drop[0] == row}
     y = row_tops[-1] + 1.0 + TRACK_PITCH * len(nets) + ROW_GAP
 
@@ -292,6 +295,11 @@ for name, (_, _, _, length) in RESISTORS.items():
 # ------------------------------------------------------------------------------
 
 # One Metal3 track per net above each row, in order of the net's first drop.
+# The nodes of the Z3 loop and vg take the lowest tracks, so that their drops
+# stay short. The pair drains d1 and d2 swing in opposite directions, so a
+# rail track runs between them, and on1 between the copies pt1 and pt2.
+
+FAST_NETS = ["d1", "vss", "vdd", "d2", "pt1", "on1", "pt2", "z", "vg"]
 
 
 def first_drop(row, net):
@@ -300,7 +308,9 @@ def first_drop(row, net):
 
 tracks = {}         # (row, net) -> y
 for row, base in enumerate(row_tops):
-    nets = sorted({drop[3] for drop in drops if drop[0] == row}, key=lambda net: first_drop(row, net))
+    nets = sorted({drop[3] for drop in drops if drop[0] == row},
+                  key=lambda net: (FAST_NETS.index(net) if net in FAST_NETS else len(FAST_NETS),
+                                   first_drop(row, net)))
     for index, net in enumerate(nets):
         tracks[(row, net)] = base + 1.0 + TRACK_PITCH * index
 
@@ -308,9 +318,9 @@ for row, base in enumerate(row_tops):
 # Capacitors
 # ------------------------------------------------------------------------------
 
-# The capacitors stand in one column right of the transistors. Each plate is
-# led left to its net's spine, the bottom plate on Metal5 and the top plate on
-# TopMetal1.
+# The booster and Z3 capacitors stand in one column right of the transistors.
+# Each plate is led left to its net's spine, the bottom plate on Metal5 and
+# the top plate on TopMetal1.
 
 block = cell.bbox()
 cap_x = block.right + 3.0
@@ -327,22 +337,56 @@ for name, top_net, bottom_net, w, l in CAPS:
 # ------------------------------------------------------------------------------
 
 # A net that reaches more than one channel, a capacitor or a port gets a
-# vertical Metal4 spine, spread over the block in order of its mean drop.
+# vertical Metal4 spine. Spread evenly over the block, the spines of the
+# left-aligned rows stood up to 30 um from their drops and the extended
+# tracks doubled the mirror node capacitance. Each spine now takes the free
+# place that adds the least track to its channels, the nodes of the Z3 loop
+# first.
+
+SPINE_PITCH = 1.2
+LOOP_NETS = FAST_NETS + ["zr", "k11", "k12", "k13", "k21", "k22", "s31", "s11", "s12", "n1", "n2",
+                         "p1", "p2"]
 
 
-def mean_drop(net):
-    return sum(drop[1] for drop in drops if drop[3] == net) / sum(1 for drop in drops if drop[3] == net)
+def drop_count(net):
+    return sum(1 for drop in drops if drop[3] == net)
+
+
+def added_track(net, x):
+    added = 0.0
+    for row in {drop[0] for drop in drops if drop[3] == net}:
+        row_x = [drop[1] for drop in drops if drop[0] == row and drop[3] == net]
+        added += max(0.0, min(row_x) - x, x - max(row_x))
+    return added
 
 
 channels = {}
 for row, net in tracks:
     channels[net] = channels.get(net, 0) + 1
 spine_nets = sorted({net for net, count in channels.items() if count > 1}
-                    | set(PORTS) | set(PROBED) | {strap[0] for strap in straps}, key=mean_drop)
-pitch = (block.width() - 2.0) / len(spine_nets)
-assert pitch >= TRACK_PITCH
-spine_x = {net: snap(block.left + 1.0 + pitch * (index + 0.5))
-           for index, net in enumerate(spine_nets)}
+                    | set(PORTS) | set(PROBED) | {strap[0] for strap in straps}
+                    | set(MILLER_CAP[1:3]),
+                    key=lambda net: (LOOP_NETS.index(net) if net in LOOP_NETS else len(LOOP_NETS),
+                                     -drop_count(net), net))
+places = [block.left + 1.0 + SPINE_PITCH * index
+          for index in range(int((block.width() - 2.0) / SPINE_PITCH) + 1)]
+assert len(places) >= len(spine_nets)
+spine_x = {}
+for net in spine_nets:
+    place = min(places, key=lambda x: (round(added_track(net, x), 3), x))
+    places.remove(place)
+    spine_x[net] = snap(place)
+
+# The Miller capacitor stands beside XRc, in the free corner right of the
+# resistor arrays. It is placed right of the spines of its own two nets, so
+# that no other strap or spine of a plate net runs across its plates.
+
+_, top_net, bottom_net, w, l = MILLER_CAP
+miller_x = snap(max(row_rights[0], spine_x[top_net], spine_x[bottom_net]) + 2.0)
+top_plate = cell.cmim(miller_x, 0.0, w, l)
+straps.append((bottom_net, 2.0, "m5", miller_x + 0.6))
+straps.append((top_net, l - 2.0, "tm1", top_plate + 1.0))
+assert l + 1.2 < row_tops[0]
 
 # ------------------------------------------------------------------------------
 # Wiring
