@@ -37,9 +37,12 @@ The stab figures at each step are given in the following table. The biquad runs 
 | with steps 1 and 2 | tt | 48.0 | 53.0 | 59.0 | 66.0 | 14.5 | 48.0 |
 | with steps 1 to 3 | tt | 51.2 | 54.9 | 60.3 | 61.0 | 16.6 | 51.2 |
 | with steps 1 to 3 | fast | 41.1 | 50.3 | 54.9 | 54.2 | 14.0 | 41.1 |
+| 1415711, steps 1 to 4 | tt | 51.4 | 55.0 | 60.3 | 61.6 | 15.7 | 51.4 |
 | 1415711, steps 1 to 4 | fast | 41.0 | 50.3 | 54.9 | 54.8 | 13.2 | 41.0 |
 
 The least margin at fast before the cell was drawn is 48.4 deg (README, clean-clone CI run of a21bb25), so the drawn cell still costs about 7 deg there and the loop_pm row of pilot_bpf.limits.toml is missed at fast. Step 4 shortened pt1, pt2 and on1 by about 3 fF each and left the margin where it was, so the rest of the loss is not in the PMOS half of the loop. The tail node gt (16.0 fF extracted on 1415711, against 2 fF in the schematic) and the Z3 node itself (z with 26.9 fF) have not yet been checked one at a time.
+
+Trim at tt on 1415711 chose code 6 with f0 of 2.004 MHz (+0.21%), Q of 1.002 and a BP floor of -86.5 dB, against code 6 and Q of 1.001 before the cell was drawn.
 
 ## 3 Open
 
