@@ -35,7 +35,7 @@ sim: gds logic model
 	done
 
 # ---- drawn cells -------------------------------------------------------------
-DRAWN := ccta tune_dac
+DRAWN := ccta ccta_in tune_dac
 
 gds:
 	mkdir -p build/gds
