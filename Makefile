@@ -34,7 +34,7 @@ sim: gds logic model
 	done
 
 # ---- drawn cells -------------------------------------------------------------
-DRAWN := ccta
+DRAWN := ccta bias
 
 gds:
 	mkdir -p build/gds

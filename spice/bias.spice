@@ -117,22 +117,4 @@ XCBP   vdd   vbp               cap_cmim      w=26u  l=26u
 XCCP   vdd   vcp               cap_cmim      w=26u  l=26u
 XCRF   vref  vss               cap_cmim      w=26u  l=26u
 
-* ---- wire loads --------------------------------------------------------------
-XCwpa  pa      vss   cparasitic  c=2f
-XCwna  na      vss   cparasitic  c=2f
-XCwps  ps      vss   cparasitic  c=3f
-XCwpb  pb      vss   cparasitic  c=2f
-XCwnb  nb      vss   cparasitic  c=2f
-XCwxn  xn      vss   cparasitic  c=2f
-XCwxp  xp      vss   cparasitic  c=2f
-XCwn4  n4      vss   cparasitic  c=2f
-XCwp5  p5      vss   cparasitic  c=2f
-XCwst  st      vss   cparasitic  c=2f
-XCws7  s7      vss   cparasitic  c=2f
-XCwln  latch_n vss   cparasitic  c=2f
-XCwlp  latch_p vss   cparasitic  c=2f
-XCwrn  run     vss   cparasitic  c=3f
-XCwpd  pd      vss   cparasitic  c=5f
-XCwtp  top     vss   cparasitic  c=2f
-
 .ends
