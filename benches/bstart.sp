@@ -18,13 +18,16 @@ bstart testbench
 
 * The gates of the three CCTAs are lumped on each line as Cox W L (4.65 fF/um2
 * NMOS, 4.97 fF/um2 PMOS): vbn 506 um2, vcn 244 um2, vbp 84 um2, vcp 357 um2,
-* vref 24 um2 with its 20 fF of wire, pd the U3 sink gate with its wire.
+* vref 23 um2 with its 20 fF of wire, pd the U3 sink gate with its wire.
 .param c_vbn  = 2.35p
 .param c_vcn  = 1.13p
 .param c_vbp  = 0.42p
 .param c_vcp  = 1.77p
-.param c_vref = 0.14p
+.param c_vref = 0.13p
 .param c_pd   = 15f
+
+* The DAC runs at the reset code 6, and its tails feed PMOS diodes like the
+* tail diodes of the CCTAs. iref is read by an ammeter into the DAC.
 
 .subckt loads vdd vdd_d vref vbn vcn vbp vcp iref pd
 Cbn    vbn   0      {c_vbn}
@@ -38,9 +41,6 @@ XMt1   itail1 itail1 vdd  vdd  sg13_hv_pmos  w=8u  l=2u
 XMt2   itail2 itail2 vdd  vdd  sg13_hv_pmos  w=8u  l=2u
 XMt3   itail3 itail3 vdd  vdd  sg13_hv_pmos  w=8u  l=2u
 .ends
-
-* The DAC runs at the reset code 6, and its tails feed PMOS diodes like the
-* tail diodes of the CCTAs. iref is read by an ammeter into the DAC.
 
 * ---- vdd ramps ---------------------------------------------------------------
 Vddr   vddr  0     PWL(0 0 1u {vdd})
@@ -57,6 +57,11 @@ Xbz    vddz  0     vdlz  enz   vrefz  vbnz  vcnz  vbpz  vcpz  irefz  pdz  bias
 Virz   irefz imz   0
 Xlz    vddz  vdlz  vrefz vbnz  vcnz  vbpz  vcpz  imz   pdz   loads
 .ic v(vbnz)=0 v(vcnz)=0 v(vbpz)={vdd} v(vcpz)={vdd}
+
+* Without this guess the operating point at fast fails gmin and source
+* stepping and falls back to ngspice's transient one. The transients all run
+* with uic, so only the running current uses it.
+.nodeset v(vbnz)=0.7 v(vcnz)=1.1 v(vbpz)={vdd-0.8} v(vcpz)={vdd-1.2} v(imz)=1
 
 .control
 set num_threads=1

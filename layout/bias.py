@@ -112,11 +112,6 @@ def dummy(width, length):
     return ("dummy", 1, width, length)
 
 
-def mirrored(names, fingers, width):
-    half = [(name, fingers, width) for name in names]
-    return half + half[::-1]
-
-
 MULTIPLIER = ["XMP2A", "XMP2B", "XMP2C", "XMP2D"]
 
 ROWS = [
