@@ -74,10 +74,10 @@ DIVIDER = ("rppd", 1, 138, [("dummy", "vss", "vss")]
               (f"XRV{index:02d}", TAPS[index], TAPS[index - 1]) for index in range(1, 21)]
            + [("dummy", "vss", "vss")])
 
-# R1 as two 51.85 um segments, which LVS merges back into XR1
+# R1 as its two segments XR1A and XR1B
 REFERENCE = ("rppd", 1, 51.85, [("dummy", "vss", "vss"),
-                                ("XR1", "vdd", "r1m"),
-                                ("XR1", "ps", "r1m"),
+                                ("XR1A", "vdd", "r1m"),
+                                ("XR1B", "ps", "r1m"),
                                 ("dummy", "vss", "vss")])
 # rhigh drops of the cascode biases
 CASCODE_DROPS = ("rhigh", 1, 56, [("XR3", "xn", "vss"),
@@ -85,7 +85,8 @@ CASCODE_DROPS = ("rhigh", 1, 56, [("XR3", "xn", "vss"),
 ARRAYS = {"divider": DIVIDER, "reference": REFERENCE, "drops": CASCODE_DROPS}
 
 # Resistor lengths of the schematic, for the check after drawing
-RESISTORS = {"XR1": 103.7, "XR3": 56, "XR4": 56, **{f"XRV{index:02d}": 138 for index in range(1, 21)}}
+RESISTORS = {"XR1A": 51.85, "XR1B": 51.85, "XR3": 56, "XR4": 56,
+             **{f"XRV{index:02d}": 138 for index in range(1, 21)}}
 
 # name      top    bottom  w   l
 CAPS = [("XCBN", "vbn",  "vss",  26, 26),

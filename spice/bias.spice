@@ -14,7 +14,8 @@ XMNC1  vbp   vcn   na    vss   sg13_hv_nmos  w=8u   l=1u
 XMN1   na    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- beta multiplier, resistor side ------------------------------------------
-XR1    vdd   ps    vss         rppd          w=1u   l=103.7u b=0  ; sets I_ref = 5 uA
+XR1A   vdd   r1m   vss         rppd          w=1u   l=51.85u b=0  ; with XR1B sets I_ref = 5 uA
+XR1B   r1m   ps    vss         rppd          w=1u   l=51.85u b=0  ; drawn as two segments, heads included
 XMP2A  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2  ; K = 4, own well on ps
 XMP2B  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
 XMP2C  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
