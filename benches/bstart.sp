@@ -58,11 +58,6 @@ Virz   irefz imz   0
 Xlz    vddz  vdlz  vrefz vbnz  vcnz  vbpz  vcpz  imz   pdz   loads
 .ic v(vbnz)=0 v(vcnz)=0 v(vbpz)={vdd} v(vcpz)={vdd}
 
-* Under uic a node without an .ic value starts at zero, and the supply step
-* at the first time point then lifts the held PMOS gates above vdd. Holding
-* the supplies and en as well lowers that kick.
-.ic v(vddz)={vdd} v(vdlz)={vddd} v(enz)={vddd} v(vdlr)={vddd}
-
 * Without this guess the operating point at fast fails gmin and source
 * stepping and falls back to ngspice's transient one. The transients all run
 * with uic, so only the running current uses it.
@@ -105,9 +100,9 @@ echo "t_zero_us = $&t_zero"
 set t_zero = $&t_zero
 
 * ---- 1 ms ramp ---------------------------------------------------------------
-* The second copy waits in power-down, its supplies kept up to agree with
-* the .ic values.
-alter @venz[pwl] = [ 0 $&digital 1n 0 ]
+alter vddz dc=0
+alter vdlz dc=0
+alter @venz[pwl] = [ 0 0 1 0 ]
 alter @vddr[pwl] = [ 0 0 1m $&supply ]
 tran 500n 1.05m 0 500n uic
 let outside = (abs(i(virr)/$irun - 1) gt 0.05) * (time gt 1m)
@@ -120,9 +115,12 @@ set t_slow = $&t_slow
 
 * ---- en rising, from the zero state in power-down ---------------------------
 * The power-down state defeats gmin and source stepping, so this case starts
-* from the zero state as well. en falls at once and rises at 1 us.
+* from the zero state as well, with en low for its first microsecond.
 alter @vddr[pwl] = [ 0 0 1 0 ]
-alter @venz[pwl] = [ 0 $&digital 1n 0 1u 0 1.01u $&digital ]
+alter vdlr dc=0
+alter vddz dc=$&supply
+alter vdlz dc=$&digital
+alter @venz[pwl] = [ 0 0 1u 0 1.01u $&digital ]
 tran 50n 51u 0 50n uic
 let outside = (abs(i(virz)/$irun - 1) gt 0.05) * (time gt 1u)
 let t_en = (vecmax(time*outside) - 1u)*1e6
