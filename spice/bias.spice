@@ -14,7 +14,8 @@ XMNC1  vbp   vcn   na    vss   sg13_hv_nmos  w=8u   l=1u
 XMN1   na    vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- beta multiplier, resistor side ------------------------------------------
-XR1    vdd   ps    vss         rppd          w=1u   l=103.7u b=0  ; sets I_ref = 5 uA
+XR1A   vdd   r1m   vss         rppd          w=1u   l=51.85u b=0  ; with XR1B sets I_ref = 5 uA
+XR1B   r1m   ps    vss         rppd          w=1u   l=51.85u b=0  ; drawn as two segments, heads included
 XMP2A  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2  ; K = 4, own well on ps
 XMP2B  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
 XMP2C  pb    vbp   ps    ps    sg13_hv_pmos  w=14u  l=2u  ng=2
@@ -116,23 +117,5 @@ XCCN   vcn   vss               cap_cmim      w=26u  l=26u
 XCBP   vdd   vbp               cap_cmim      w=26u  l=26u
 XCCP   vdd   vcp               cap_cmim      w=26u  l=26u
 XCRF   vref  vss               cap_cmim      w=26u  l=26u
-
-* ---- wire loads --------------------------------------------------------------
-XCwpa  pa      vss   cparasitic  c=2f
-XCwna  na      vss   cparasitic  c=2f
-XCwps  ps      vss   cparasitic  c=3f
-XCwpb  pb      vss   cparasitic  c=2f
-XCwnb  nb      vss   cparasitic  c=2f
-XCwxn  xn      vss   cparasitic  c=2f
-XCwxp  xp      vss   cparasitic  c=2f
-XCwn4  n4      vss   cparasitic  c=2f
-XCwp5  p5      vss   cparasitic  c=2f
-XCwst  st      vss   cparasitic  c=2f
-XCws7  s7      vss   cparasitic  c=2f
-XCwln  latch_n vss   cparasitic  c=2f
-XCwlp  latch_p vss   cparasitic  c=2f
-XCwrn  run     vss   cparasitic  c=3f
-XCwpd  pd      vss   cparasitic  c=5f
-XCwtp  top     vss   cparasitic  c=2f
 
 .ends
