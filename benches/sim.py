@@ -101,8 +101,11 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
             if not path.exists():
                 raise BenchError(f"{path} is missing; run make logic")
             lines.append(f".include {path}")
+    # With every leaf extracted, plain Newton from the nodeset fails at some
+    # codes and leaves gmin stepping a bad start, so gmin stepping starts from
+    # the nodeset itself and ends, as always, without gmin.
     lines += [
-        f".option reltol=1e-4 method=gear {options}".rstrip(),
+        f".option reltol=1e-4 method=gear noopiter {options}".rstrip(),
         "",
         "* supplies",
         "Vdd    vdd   0  {vdd}",
@@ -208,28 +211,6 @@ def run(corner, name, text):
     return log
 
 
-# Newton gives up on a code far from both seeds in some runs with every leaf
-# extracted (code 0 at tt), because the seeds sit 6 and 9 units of tail away.
-OP_FAILED = re.compile(r"(gmin stepping failed|source stepping failed|transient op)", re.IGNORECASE)
-
-
-def run_seeded(corner, name, deck, code, idc=2e-6):
-    """Run deck(nodeset) from the seeds of the reset code and its complement.
-
-    When its DC solution fails there, the deck runs once more from a state
-    settled at this code, another path to the same balance, which the running
-    state check then judges as before.
-    """
-    try:
-        return run(corner, name, deck(nodeset(corner, code, idc)))
-    except BenchError as error:
-        if not OP_FAILED.search(str(error)):
-            raise
-        print(f"{name}: DC solution failed from the seeds, settling at code {code}",
-              file=sys.stderr, flush=True)
-        return run(corner, name, deck(nodeset(corner, code, idc, own=True)))
-
-
 def each(function, items, workers=WORKERS):
     """function over items, with up to workers ngspice runs side by side.
 
@@ -324,21 +305,17 @@ def run_permissive(corner, name, text):
     return _ngspice(corner, name, text)[0]
 
 
-def nodeset(corner, code, idc=2e-6, load=None, own=False):
+def nodeset(corner, code, idc=2e-6, load=None):
     """Write a .nodeset file for this code and return its path.
 
     With load, the state is taken with tune_reg in reset on the code pins, so
-    its own nodes are seeded as well; code must then be the reset code. With
-    own, the state is settled at this code itself.
+    its own nodes are seeded as well; code must then be the reset code.
     """
     if load and code != RESET_CODE:
         raise BenchError("tune_reg starts at the reset code")
     bits = code_bits(code)
     base_bits = code_bits(RESET_CODE)
-    if own:
-        base = flipped = _settled_state(corner, code, idc)
-        base_bits = bits
-    elif bits == base_bits:
+    if bits == base_bits:
         base = flipped = _settled_state(corner, RESET_CODE, idc, load)
     else:
         base, flipped = each(lambda args: _settled_state(corner, *args),
@@ -353,8 +330,7 @@ def nodeset(corner, code, idc=2e-6, load=None, own=False):
         elif node.startswith("code") or node.startswith("cs"):
             continue
         entries.append(f"v({node})={value:.7g}")
-    path = corner.folder / (f"nodeset_c{code}_i{idc * 1e6:g}" + ("_reg" if load else "")
-                            + ("_own" if own else "") + ".inc")
+    path = corner.folder / (f"nodeset_c{code}_i{idc * 1e6:g}" + ("_reg" if load else "") + ".inc")
     path.write_text("".join(f".nodeset {' '.join(entries[i:i + 6])}\n"
                             for i in range(0, len(entries), 6)))
     return path

@@ -18,15 +18,12 @@ TARGET_HZ = 2.0e6
 def response(corner, code, idc=2e-6):
     """BP, LP and HP responses at one code, after the running-state check."""
     tag = f"ac_c{code}"
-
-    def deck(nodes):
-        return f"* pilot_bpf ac at code {code}\n" + sim.fixture(
-            corner, code=code, idc=idc, nodeset=nodes) + sim.control(
-            *sim.state_commands(tag),
-            "ac dec 40 1 100meg",
-            f"wrdata {tag}.txt i(vlbp) i(vllp) i(vlhp)")
-
-    sim.run_seeded(corner, tag, deck, code, idc)
+    text = f"* pilot_bpf ac at code {code}\n" + sim.fixture(
+        corner, code=code, idc=idc, nodeset=sim.nodeset(corner, code, idc)) + sim.control(
+        *sim.state_commands(tag),
+        "ac dec 40 1 100meg",
+        f"wrdata {tag}.txt i(vlbp) i(vllp) i(vlhp)")
+    sim.run(corner, tag, text)
     state = sim.check_state(corner, tag)
     data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vlbp)", "i(vllp)", "i(vlhp)"])
     return data, state

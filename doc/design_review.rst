@@ -277,10 +277,12 @@ datasheet stay open until those parts are built.
    * - R25
      - serious
      - Fault 2 becomes blind once bias is drawn.
-     - bias is not drawn yet. Fault 2 still patches the schematic of bias and
-       fails the startup row.
-     - not built yet (bias_config in signoff/pending); fault 2 on spec:startup
-       meanwhile.
+     - bias is drawn by layout/bias.py with ps labelled in the top cell, as
+       are the tail nodes gt of the drawn ccta and ccta_in. Fault 2 leaves the
+       start-up branch out of spice/bias.spice and layout/bias.py, its build
+       command draws the GDS again, and lvs matches under it.
+     - fault 2 on spec:bias_startup of signoff/bias.toml, 51 us at tt, slow,
+       fast and cold (signoff run signoff/bias.toml on revision 322cd43).
    * - R26
      - serious
      - The CI budget does not close with the later work.
@@ -300,8 +302,12 @@ datasheet stay open until those parts are built.
    * - R29
      - minor
      - dacmatch at 2% sits at its own limit with 1 um by 8 um units.
-     - Belongs to the drawn tune_dac.
-     - not built yet.
+     - The unit sinks are 1.5 um by 12 um at the first cut's W/L of 1/8, with
+       the reference diode and the cascode-bias copies scaled with them, and
+       are drawn in one common-centroid array with dummies. On the extracted
+       cell the spread is 0.56% mean, 0.24% sigma and 1.29% at 3 sigma.
+     - dacmatch in signoff/tune_dac.toml (30 samples at tt), with
+       dacmatch_nominal at tt, slow, fast and cold.
    * - R30
      - minor
      - pd.wake_us with a tone never meets a 5 mV band, and the wake from en
