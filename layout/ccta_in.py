@@ -53,7 +53,7 @@ XMk12       n    k12    d1     k12s    2.5    0.5
 XMk12c      n    op2    vcn    k12     8      0.5
 XMk13       n    k13    d1     k13s    2.5    0.5
 XMk13c      n    pt1    vcn    k13     8      0.5
-XMk21       n    k21    d2     k21s    2.65   0.5
+XMk21       n    k21    d2     k21s    2.75   0.5
 XMk21c      n    on1    vcn    k21     8      0.5
 XMk22       n    k22    d2     k22s    2.5    0.5
 XMk22c      n    pt2    vcn    k22     8      0.5
@@ -73,7 +73,7 @@ XMg1        p    d1     zr     gt      4      0.5
 XMg2        p    d2     vref   gt      4      0.5
 XMp1        p    p1     pt1    p1s     4      0.5
 XMp1c       p    pt1    vcp    p1      14     0.5
-XMs31       p    s31    pt1    s31s    4.24   0.5
+XMs31       p    s31    pt1    s31s    4.4    0.5
 XMs31c      p    on1    vcp    s31     14     0.5
 XMp2        p    p2     pt2    p2s     4      0.5
 XMp2c       p    pt2    vcp    p2      14     0.5
@@ -92,10 +92,10 @@ XRn2        n2s    vss     1     50
 XRk11       k11s   vss     1     50
 XRk12       k12s   vss     1     50
 XRk13       k13s   vss     1     50
-XRk21       k21s   vss     1     47.17
+XRk21       k21s   vss     1     44.77
 XRk22       k22s   vss     1     50
 XRp1        p1s    vdd     1     30
-XRs31       s31s   vdd     1     28.3
+XRs31       s31s   vdd     1     26.86
 XRp2        p2s    vdd     1     30
 XRs11       s11s   vdd     1     30
 XRs12       s12s   vdd     1     30
@@ -163,7 +163,7 @@ ROWS = [
                     ("XMbpf", 5, 4)])]),
     # NMOS mirrors of d1 and d2, error pair, power-down sink
     ("n", [("vss", [dummy(1.25, 0.5)]
-            + mirrored(NMOS_FAMILY, 1.25, {"XMk21": 1.35, "XMk21/2": 1.3})
+            + mirrored(NMOS_FAMILY, 1.25, {"XMk21": 1.4, "XMk21/2": 1.35})
             + [dummy(1.25, 0.5), ("XMe1", 1, 4), ("XMe2", 1, 4), ("XMbna", 1, 0.6),
                ("XMpd", 1, 1)])]),
     # mirror cascodes, Z sink cascode, X and Z sinks interleaved
@@ -175,7 +175,7 @@ ROWS = [
            ("sfn", [("XMbnf", 5, 4)])]),
     # PMOS mirrors of pt1 and pt2, error loads, NMOS booster
     ("p", [("vdd", [dummy(2, 0.5)]
-            + mirrored(PMOS_FAMILY, 2, {"XMs31": 2.12, "XMs31/2": 2.12})
+            + mirrored(PMOS_FAMILY, 2, {"XMs31": 2.2, "XMs31/2": 2.2})
             + [dummy(2, 0.5), ("XMel1", 1, 4), ("XMel2", 1, 4), ("XMbns", 2, 3.5),
                ("XMbnl", 2, 3.5), ("XMbpa", 1, 1.2)])]),
     # PMOS mirror cascodes

@@ -84,7 +84,7 @@ XMg2   d2    vref  gt    gt    sg13_hv_pmos  w=4u   l=0.5u
 * on f0. Source resistors carry the matching in place of gate area, which would
 * put a pole on d1 and pt1 inside the Z3 loop. Every cascode is alike, so the
 * outputs see the same V_DS and k3 stays put over codes and corners. a3 sits
-* 6% above b3, which centres Q at tt through k3 and leaves the BP gain at f0,
+* 10% above b3, which centres Q at tt through k3 and leaves the BP gain at f0,
 * set by U1 alone, where it was.
 
 * ---- NMOS mirrors ------------------------------------------------------------
@@ -103,9 +103,9 @@ XRk12  k12s  vss   vss   rppd                w=1u   l=50u
 XMk13  k13   d1    k13s  vss   sg13_hv_nmos  w=2.5u l=0.5u
 XMk13c pt1   vcn   k13   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
 XRk13  k13s  vss   vss   rppd                w=1u   l=50u
-XMk21  k21   d2    k21s  vss   sg13_hv_nmos  w=2.65u l=0.5u ; a3 6% above b3 centres Q at tt
+XMk21  k21   d2    k21s  vss   sg13_hv_nmos  w=2.75u l=0.5u ; a3 10% above b3 centres Q at tt
 XMk21c on1   vcn   k21   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
-XRk21  k21s  vss   vss   rppd                w=1u   l=47.17u
+XRk21  k21s  vss   vss   rppd                w=1u   l=44.77u
 XMk22  k22   d2    k22s  vss   sg13_hv_nmos  w=2.5u l=0.5u
 XMk22c pt2   vcn   k22   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
 XRk22  k22s  vss   vss   rppd                w=1u   l=50u
@@ -114,9 +114,9 @@ XRk22  k22s  vss   vss   rppd                w=1u   l=50u
 XMp1   p1    pt1   p1s   vdd   sg13_hv_pmos  w=4u   l=0.5u
 XMp1c  pt1   vcp   p1    vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
 XRp1   vdd   p1s   vss   rppd                w=1u   l=30u   ; 7.8 kOhm
-XMs31  s31   pt1   s31s  vdd   sg13_hv_pmos  w=4.24u l=0.5u
+XMs31  s31   pt1   s31s  vdd   sg13_hv_pmos  w=4.4u l=0.5u
 XMs31c on1   vcp   s31   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
-XRs31  vdd   s31s  vss   rppd                w=1u   l=28.3u
+XRs31  vdd   s31s  vss   rppd                w=1u   l=26.86u
 XMp2   p2    pt2   p2s   vdd   sg13_hv_pmos  w=4u   l=0.5u
 XMp2c  pt2   vcp   p2    vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
 XRp2   vdd   p2s   vss   rppd                w=1u   l=30u
