@@ -47,3 +47,25 @@ Trim at tt on 1415711 chose code 6 with f0 of 2.004 MHz (+0.21%), Q of 1.002 and
 ## 3 Open
 
 The spine of op1 moved away from its drops in step 3 and op1 rose from 10.6 fF to 30.4 fF, which took 5 deg from the U1 X loop at tt. op1, op2 and the remaining mirror nodes should take their places with the Z3 loop nets. The d1 and d2 tracks still span the 22 um of the common-centroid mirror row, and their drops cross every track of that channel. A mirror row with fewer channel nets (the error pair, XMbna and XMpd moved to another row) and the PMOS mirror row placed beside the NMOS cascode row are the next layout steps. A larger XCz would lower the crossing of the Z3 loop, but it adds lag at 2 MHz and raises Q at cold, where q_nominal is already open, so it is not taken without a trim at every corner.
+
+## 4 Z3 capacitor
+
+The layout steps left the loop at 41.0 deg at fast, so XCz was raised, which
+lowers the crossing of the Z3 loop below the poles of the drawn mirror nodes.
+The figures below are from stab at fast and trim with the layout of 1415711
+and only XCz changed (U1, U2 and U3 extracted, bias and tune_dac from their
+schematics).
+
+| XCz | pm_u3_z_c15_deg, fast | pm_deg, fast | lag_u3_mrad, fast | Q tt | Q slow | Q cold |
+|---|---|---|---|---|---|---|
+| 8 um square, 100 fF | 41.0 | 41.0 | 13.2 | 1.002 | not run | not run |
+| 10 um square, 150 fF | 48.4 | 48.4 | 21.7 | 1.007 (code 6) | 0.976 (code 11) | 1.087 (code 2) |
+| 12 um square, 216 fF | 57.8 | 54.0 (U3 X loop) | 32.0 | not run | not run | not run |
+
+XCz is 150 fF. The larger capacitor adds lag to U3 and raises Q most at cold,
+where the tuned code and so the Z3-loop crossing are lowest. Q at cold stays
+inside the 0.9 to 1.1 of the q row, and q_nominal, already open at cold, moves
+further from its window. Centring Q again with a3 at 6% above b3 (revision
+728e224, every leaf extracted) gave Q = 0.986 at tt but moved f0 at code 6 to
+2.063 MHz, so trim chose code 5 there. The same shift of about 2% would put Q
+at slow under 0.96 (slow and cold were not run). a3 stays 10% above b3.
