@@ -102,8 +102,11 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
             if not path.exists():
                 raise BenchError(f"{path} is missing; run make logic")
             lines.append(f".include {path}")
+    # Where Newton fails from the nodeset, gmin and source stepping have never
+    # found this state and took about 45 s a deck, so ngspice goes straight
+    # to its transient operating point (see run).
     lines += [
-        f".option reltol=1e-4 method=gear {options}".rstrip(),
+        f".option reltol=1e-4 method=gear gminsteps=0 srcsteps=0 {options}".rstrip(),
         "",
         "* supplies",
         "Vdd    vdd   0  {vdd}",
@@ -199,7 +202,7 @@ def _ngspice(corner, name, text):
 
 
 # With every leaf extracted, Newton, gmin stepping and source stepping all
-# fail at a few codes even from a nodeset settled at that code, and ngspice
+# fail at some codes even from a nodeset settled at that code, and ngspice
 # then finds the state by its transient operating point. A deck that records
 # its running state (state_commands) is judged by check_state instead, which
 # also reads the DAC switches, so that fallback is allowed there alone.
