@@ -20,6 +20,7 @@ that run, run by hand with only an op, showed this:
 | reltol 1e-5 or 1e-3, abstol 1e-15 to 1e-10, vntol 1e-8, pivtol 1e-18, gmin 1e-15, itl1 300 or 1000 | fails |
 | nodeset settled at code 0 itself | fails |
 | noopiter | converges by dynamic gmin stepping, Z2 within 25 uV of the transient state |
+| gminsteps=0 srcsteps=0 | Newton fails, the transient operating point follows at once, 3.6 s against 46 s |
 
 In each failing case ngspice then found the state with its transient
 operating point, which the biquad decks had refused as a failure.
@@ -29,7 +30,10 @@ through, but it made every op a gmin-stepping run, so trim printed cpu_s =
 1452 against about 130 before, and trim at slow still stopped at code 0 with
 dynamic gmin stepping failed.
 
-Fix. A deck that records its running state (the op and drift transient of
+Fix. Every deck sets gminsteps=0 and srcsteps=0, because gmin and source
+stepping never found this state and took about 45 s a deck before ngspice fell
+back to its transient operating point. Where Newton converges nothing changes.
+A deck that records its running state (the op and drift transient of
 state_commands) may take its DC state from the transient operating point, and
 check_state then judges it as before. check_state also reads the four DAC
 switches and requires each within 10% of vdd of the rail that its code bit
