@@ -23,7 +23,7 @@ def body(corner):
         "ac dec 40 1 100meg",
         f"wrdata {tag}.txt i(vllp) i(vlbp)")
     sim.run(corner, tag, text)
-    sim.check_state(corner, tag, code)
+    sim.check_state(corner, tag)
     data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vllp)", "i(vlbp)"])
     figures = bandpass(data["frequency"], data["i(vlbp)"])
     sim.say("gain_db", gain_db_at(data["frequency"], data["i(vllp)"], 10.0))

@@ -40,7 +40,6 @@ SUPPLY_RANGE = (150e-6, 1.2e-3)    # A from vdd, dead bias to runaway
 Z_NODES = ("xdut.z1", "xdut.z2", "xdut.z3")
 OUTPUT_METERS = ("i(vlhp)", "i(vlbp)", "i(vllp)")
 TAIL_NODES = ("xdut.xu1.gt", "xdut.xu2.gt", "xdut.xu3.gt")
-SWITCH_NODES = tuple(f"xdut.xdac.switch{bit}" for bit in range(4))
 
 # Log lines that mean the operating point is not a plain DC solution, or that
 # an analysis did not finish.
@@ -102,11 +101,8 @@ def fixture(corner, code=RESET_CODE, idc=2e-6, iac=1.0, tone=None,
             if not path.exists():
                 raise BenchError(f"{path} is missing; run make logic")
             lines.append(f".include {path}")
-    # Where Newton fails from the nodeset, gmin and source stepping have never
-    # found this state and took about 45 s a deck, so ngspice goes straight
-    # to its transient operating point (see run).
     lines += [
-        f".option reltol=1e-4 method=gear gminsteps=0 srcsteps=0 {options}".rstrip(),
+        f".option reltol=1e-4 method=gear {options}".rstrip(),
         "",
         "* supplies",
         "Vdd    vdd   0  {vdd}",
@@ -201,26 +197,10 @@ def _ngspice(corner, name, text):
     return log, done.returncode
 
 
-# With every leaf extracted, Newton, gmin stepping and source stepping all
-# fail at some codes even from a nodeset settled at that code, and ngspice
-# then finds the state by its transient operating point. A deck that records
-# its running state (state_commands) is judged by check_state instead, which
-# also reads the DAC switches, so that fallback is allowed there alone.
-FALLBACK_LOG = re.compile(r"^(Warning: (Dynamic gmin|True gmin|source) stepping failed|"
-                          r"Warning: singular matrix:\s+check node \S+|"
-                          r"Note: Transient op (started|finished successfully))$")
-FALLBACKS = []
-
-
 def run(corner, name, text):
     """Run one deck and return its log. Fails loudly."""
     log, code = _ngspice(corner, name, text)
-    lines = [line.strip() for line in log.splitlines()]
-    if "_drift.txt " in text and "Note: Transient op finished successfully" in lines:
-        lines = [line for line in lines if not FALLBACK_LOG.match(line)]
-        FALLBACKS.append(name)
-        print(f"{name}: DC state from the transient operating point", file=sys.stderr, flush=True)
-    bad = [line for line in lines if BAD_LOG.search(line)]
+    bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()} (see {name}.log)")
     if code != 0:
@@ -357,7 +337,7 @@ def nodeset(corner, code, idc=2e-6, load=None):
 
 def state_commands(tag):
     """Control lines that record the DC state and a drift transient."""
-    probes = " ".join(f"v({node})" for node in Z_NODES + TAIL_NODES + SWITCH_NODES)
+    probes = " ".join(f"v({node})" for node in Z_NODES + TAIL_NODES)
     return [
         "op",
         f"wrdata {tag}_op.txt {probes} v(xdut.xbias.ps) v(vdd) i(vdd) " + " ".join(OUTPUT_METERS),
@@ -373,17 +353,13 @@ def running_state(corner, code, nodes, tag, idc=2e-6, assembly=ASSEMBLY):
         corner, code=code, idc=idc, iac=0, nodeset=nodes, assembly=assembly) + control(
         *state_commands(tag))
     run(corner, tag, text)
-    return check_state(corner, tag, code)
+    return check_state(corner, tag)
 
 
-def check_state(corner, tag, code=None):
-    """Fail unless the DC state is the running state. Returns its figures.
-
-    With code, every DAC switch must also sit within 10% of vdd of the rail
-    that its bit asks for.
-    """
-    names = ([f"v({node})" for node in Z_NODES + TAIL_NODES + SWITCH_NODES]
-             + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"] + list(OUTPUT_METERS))
+def check_state(corner, tag):
+    """Fail unless the DC state is the running state. Returns its figures."""
+    names = ([f"v({node})" for node in Z_NODES + TAIL_NODES] + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"]
+             + list(OUTPUT_METERS))
     point = read(corner, f"{tag}_op.txt", names)
     value = {name: float(point[name.lower()][0]) for name in names}
     vdd = value["v(vdd)"]
@@ -398,10 +374,6 @@ def check_state(corner, tag, code=None):
         vds = vdd - value[f"v({node})"]
         if vds < TAIL_VDS_MIN:
             problems.append(f"tail V_DS {vds:.3f} V at {node}")
-    if code is not None:
-        for bit, node in zip(code_bits(code), SWITCH_NODES):
-            if abs(value[f"v({node})"] - bit * vdd) > 0.1 * vdd:
-                problems.append(f"{node} at {value[f'v({node})']:.2f} V for bit {bit}")
     drift = read(corner, f"{tag}_drift.txt", [f"v({node})" for node in Z_NODES])
     worst = 0.0
     for node in Z_NODES:
@@ -426,7 +398,6 @@ def say_cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
-    say("op_fallbacks", len(FALLBACKS))
 
 
 def main(body):

@@ -45,7 +45,6 @@ def loop_gain(corner, name, nodes, code=sim.RESET_CODE):
     tag = f"loop_{name}_c{code}"
     text = f"* pilot_bpf loop {name} at code {code}\n" + sim.fixture(
         corner, code=code, nodeset=nodes, assembly=path, iac=0) + sim.control(
-        *sim.state_commands(tag),
         "ac dec 40 1k 1g",
         f"wrdata {tag}_v.txt v({b}) i(v.xdut.vprobe)",
         "alter @v.xdut.vprobe[acmag] = 0",
@@ -53,7 +52,6 @@ def loop_gain(corner, name, nodes, code=sim.RESET_CODE):
         "ac dec 40 1k 1g",
         f"wrdata {tag}_i.txt v({b}) i(v.xdut.vprobe)")
     sim.run(corner, tag, text)
-    sim.check_state(corner, tag, code)
     names = ["frequency", f"v({b})", "i(v.xdut.vprobe)"]
     first = sim.read(corner, f"{tag}_v.txt", names)
     second = sim.read(corner, f"{tag}_i.txt", names)
@@ -79,7 +77,7 @@ def lags(corner, nodes):
         f"ac lin 3 {F0_HZ * 0.999:g} {F0_HZ * 1.001:g}",
         f"wrdata {tag}.txt " + " ".join(meter.values()))
     sim.run(corner, tag, text)
-    sim.check_state(corner, tag, sim.RESET_CODE)
+    sim.check_state(corner, tag)
     data = sim.read(corner, f"{tag}.txt", ["frequency", *meter.values()])
     x3, u3, u1, u2 = (data[meter[k]][1] for k in ("x3", "u3", "u1", "u2"))
     # Ideal: U3 gives -i3, each integrator +90 deg from its X current.

@@ -66,7 +66,7 @@ def running_current(corner, path, nodes):
     levels = {node: float(point[f"v({node})"][0]) for node in sim.Z_NODES}
     sim.say("i_run_ua", i_run * 1e6)
     try:
-        sim.check_state(corner, tag, sim.RESET_CODE)
+        sim.check_state(corner, tag)
     except sim.BenchError as error:
         print(f"note: {error}", flush=True)
         return None

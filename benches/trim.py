@@ -24,7 +24,7 @@ def response(corner, code, idc=2e-6):
         "ac dec 40 1 100meg",
         f"wrdata {tag}.txt i(vlbp) i(vllp) i(vlhp)")
     sim.run(corner, tag, text)
-    state = sim.check_state(corner, tag, code)
+    state = sim.check_state(corner, tag)
     data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vlbp)", "i(vllp)", "i(vlhp)"])
     return data, state
 

@@ -284,7 +284,7 @@ def biquad_state(corner):
         "ac dec 40 1 100meg",
         f"wrdata {tag}_ac.txt i(vlbp)")
     sim.run(corner, tag, deck)
-    state = sim.check_state(corner, tag, sim.RESET_CODE)
+    state = sim.check_state(corner, tag)
     point = read_point(corner.folder / f"{tag}_levels.txt", probes + currents)
     levels = {net: point[probe] for net, probe in zip(nets, probes)}
     levels["vss"] = 0.0

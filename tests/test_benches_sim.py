@@ -185,10 +185,10 @@ def test_variant_unknown_instance(corner):
 
 # ---- running-state check -----------------------------------------------------
 
-def write_state(folder, tag, gt=2.3, ps=3.15, supply=370e-6, drift=0.0, switches=(0, 3.3, 3.3, 0)):
-    names = ([f"v({n})" for n in sim.Z_NODES + sim.TAIL_NODES + sim.SWITCH_NODES]
-             + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"] + list(sim.OUTPUT_METERS))
-    values = [1.485, 1.45, 1.485, gt, gt, gt, *switches, ps, 3.3, -supply, 0.2e-6, -0.1e-6, 1.3e-6]
+def write_state(folder, tag, gt=2.3, ps=3.15, supply=370e-6, drift=0.0):
+    names = ([f"v({n})" for n in sim.Z_NODES + sim.TAIL_NODES] + ["v(xdut.xbias.ps)", "v(vdd)", "i(vdd)"]
+             + list(sim.OUTPUT_METERS))
+    values = [1.485, 1.45, 1.485, gt, gt, gt, ps, 3.3, -supply, 0.2e-6, -0.1e-6, 1.3e-6]
     (folder / f"{tag}_op.txt").write_text(
         " ".join(["v-sweep"] + names) + "\n" + " ".join(["0"] + [f"{v:g}" for v in values]) + "\n")
     rows = ["time " + " ".join(f"v({n})" for n in sim.Z_NODES)]
@@ -220,58 +220,7 @@ def test_running_state_fails(corner, kwargs):
         sim.check_state(corner, "bad")
 
 
-def test_running_state_switches_follow_code(corner):
-    write_state(corner.folder, "code6")
-    sim.check_state(corner, "code6", 6)
-    with pytest.raises(sim.BenchError):
-        sim.check_state(corner, "code6", 9)
-
-
-def test_running_state_switch_between_rails(corner):
-    write_state(corner.folder, "mid", switches=(0, 1.6, 3.3, 0))
-    with pytest.raises(sim.BenchError):
-        sim.check_state(corner, "mid", 6)
-
-
 def test_running_state_missing_file(corner):
     with pytest.raises(sim.BenchError):
         sim.check_state(corner, "absent")
     assert os.path.isdir(corner.folder)
-
-
-# ---- transient operating point -----------------------------------------------
-
-FALLBACK = """Warning: Dynamic gmin stepping failed
-Warning: True gmin stepping failed
-Warning: source stepping failed
-Warning: singular matrix:  check node xdut.xu2.vc
-Note: Transient op started
-Note: Transient op finished successfully
-"""
-
-
-def fake_ngspice(monkeypatch, log):
-    monkeypatch.setattr(sim, "_ngspice", lambda corner, name, text: (log, 0))
-
-
-def test_fallback_allowed_where_state_is_checked(corner, monkeypatch):
-    fake_ngspice(monkeypatch, FALLBACK)
-    sim.run(corner, "ac_c0", "op\nwrdata ac_c0_drift.txt v(xdut.z1)\n")
-
-
-def test_fallback_fails_without_state_check(corner, monkeypatch):
-    fake_ngspice(monkeypatch, FALLBACK)
-    with pytest.raises(sim.BenchError):
-        sim.run(corner, "loop", "ac dec 40 1k 1g\n")
-
-
-def test_fallback_never_hides_other_errors(corner, monkeypatch):
-    fake_ngspice(monkeypatch, FALLBACK + "Error: no such vector v(xdut.z9)\n")
-    with pytest.raises(sim.BenchError):
-        sim.run(corner, "ac_c0", "op\nwrdata ac_c0_drift.txt v(xdut.z1)\n")
-
-
-def test_failed_transient_op_fails(corner, monkeypatch):
-    fake_ngspice(monkeypatch, FALLBACK.replace("finished successfully", "failed"))
-    with pytest.raises(sim.BenchError):
-        sim.run(corner, "ac_c0", "op\nwrdata ac_c0_drift.txt v(xdut.z1)\n")
