@@ -27,6 +27,11 @@ Rcode3   drive3   code3    1k
 * ---- bias, en high -----------------------------------------------------------
 Xbias    vdd 0 vdd_d vdd_d vref vbn vcn vbp vcp iref pd                 bias
 
+* Newton and the stepping methods miss the running bias at fast from zero, so
+* its lines start near their tt levels.
+.nodeset v(vbn)=0.75 v(vcn)=1.2 v(iref)=0.75 v(vbp)={vdd-0.85} v(vcp)={vdd-1.35}
+.nodeset v(xbias.ps)={vdd-0.13} v(xbias.r1m)={vdd-0.065}
+
 * ==============================================================================
 * Device under test
 * ==============================================================================

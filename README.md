@@ -11,7 +11,8 @@ CCTA Based Biquad: Finite Attenuations in Stop Bands"). Every Z node here is a
 regulated-cascode node. The integrating CCTA is drawn with its capacitor, and
 its extracted netlist gives R_Z of 10 to 12 GOhm and g_m R_Z of at least
 3.4e5 over the codes and corners (zgain, section 4), where 1000 meets the
-60 dB floor. The datasheet is doc/datasheet.md.
+60 dB floor. ccta_in, bias and tune_dac are drawn as well, each signed off in a
+configuration of its own. The datasheet is doc/datasheet.md.
 
 ## 1 Block diagram
 
@@ -115,9 +116,9 @@ records are described in doc/model.md and doc/model_records.md, and the model
 testbench at the ss_cold_bcs crossing still stops in the block testbench of U3.
 
 The project's own script for LU.b and the wide-metal spacing rules is not
-written. Both rules are in the kit's KLayout deck that the drc check of
-signoff/ccta.toml runs on the drawn ccta, and the project writes no copy of a
-check that its sign-off makes.
+written. Both rules are in the kit's KLayout deck that the drc check of each
+cell's configuration runs on its drawn cell, and the project writes no copy of
+a check that its sign-off makes.
 
 The power-down figures of the startup testbench are given below, from the same
 run of revision a21bb25. The supply current is the current into the IP's vdd and vdd_d pins at the
@@ -170,7 +171,7 @@ Two commands rebuild everything on a fresh machine:
 
 ```
 make sim    # the whole biquad at typical, printing the figures above
-make test   # what CI runs: the tune_reg netlist, pytest, the GDS, the model, then signoff run on signoff/ccta.toml and signoff/pilot_bpf.toml
+make test   # what CI runs: the tune_reg netlist, pytest, the GDS, the model, then signoff run on the four leaf configurations side by side and on signoff/pilot_bpf.toml
 ```
 
 The tuning register tune_reg is described in doc/tune_reg.md. `make logic`
@@ -235,12 +236,12 @@ prints.
 | Path | Content |
 |---|---|
 | spice/ | one cell per file (ccta, ccta_in, bias, tune_dac) and the assembly pilot_bpf.spice |
-| layout/ | the layout script of the ccta and its PNG writer |
+| layout/ | one layout script for each leaf cell (ccta, ccta_in, bias, tune_dac), the drawing steps they share (draw.py) and the PNG writer |
 | model/ | the Verilog-A CCTA model, its extraction script and the stop-band predictor |
 | rtl/ | tune_reg.sv, the tuning register |
 | flow/ | the OpenROAD flow configuration of tune_reg and its netlist scripts |
 | benches/ | the testbenches (Python commands around ngspice decks and the tune_reg testbench and flow), benches/blocks/ with the block decks, and record.sh, which keeps each run of the records outside CI beside its log |
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the biquad and of each leaf cell, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
 | doc/ | the datasheet and its table generator, the CPU-time table generator (cpu_table.py), design review table, corner and mismatch record, model records, the tune_reg description, plots, and notes on the design failures met |
