@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.sim import BenchError, say, say_cpu  # noqa: E402
+from fixture import BenchError, say, say_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "tune_reg.sv", ROOT / "benches" / "tune_reg_tb.sv"]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# lp.py  LP DC gain and Q of one mismatch sample
+# lp.py  LP DC gain, Q and rejection of one mismatch sample
 # ==============================================================================
 """LP gain at 10 Hz and BP Q at the reset code, for the sample that signoff has drawn."""
 
@@ -10,27 +10,40 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 from measure.response import bandpass, gain_db_at  # noqa: E402
 
 
-def body(corner):
-    code = sim.RESET_CODE
+def body(corner, assembly):
+    code = fixture.RESET_CODE
     tag = "lp"
-    text = "* pilot_bpf lp gain\n" + sim.fixture(
-        corner, code=code, idc=2e-6, nodeset=sim.nodeset(corner, code)) + sim.control(
-        *sim.state_commands(tag),
-        "ac dec 40 1 100meg",
-        f"wrdata {tag}.txt i(vllp) i(vlbp)")
-    sim.run(corner, tag, text)
-    sim.check_state(corner, tag)
-    data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vllp)", "i(vlbp)"])
-    figures = bandpass(data["frequency"], data["i(vlbp)"])
-    sim.say("gain_db", gain_db_at(data["frequency"], data["i(vllp)"], 10.0))
-    sim.say("phase_deg", float(np.degrees(np.angle(data["i(vllp)"][0]))))
-    sim.say("q", figures["q"])
-    sim.say("f0_mhz", figures["f0_hz"] / 1e6)
+    meters = [meter for signal in ("lp", "bp", "hp") for meter in assembly.meters(signal)]
+    commands = [*fixture.state_commands(tag, assembly),
+                "ac dec 40 1 100meg",
+                f"wrdata {tag}.txt " + " ".join(meters)]
+    if assembly.differential:
+        commands += fixture.rejection_commands(tag, assembly)
+    text = f"* {assembly.name} lp gain\n" + fixture.deck(
+        corner, code=code, idc=2e-6, assembly=assembly,
+        nodeset=fixture.nodeset(corner, code, assembly=assembly)) + fixture.control(*commands)
+    fixture.run(corner, tag, text)
+    fixture.check_state(corner, tag, assembly)
+    raw = fixture.read(corner, f"{tag}.txt", ["frequency", *meters])
+    frequency = raw["frequency"]
+    lp, bp, hp = (assembly.signal(raw, signal) for signal in ("lp", "bp", "hp"))
+    figures = bandpass(frequency, bp)
+    fixture.check_signs(tag, frequency, bp, lp, hp, figures["f0_hz"])
+
+    fixture.say("gain_db", gain_db_at(frequency, lp, 10.0))
+    fixture.say("phase_deg", float(np.degrees(np.angle(lp[0]))))
+    fixture.say("q", figures["q"])
+    fixture.say("f0_mhz", figures["f0_hz"] / 1e6)
+    if assembly.differential:
+        differential, common, rejection = fixture.read_rejection(corner, tag, assembly)
+        fixture.say("cmrr_db", rejection)
+        fixture.say("bp_dm_2mhz_db", 20 * np.log10(abs(differential)))
+        fixture.say("bp_cm_2mhz_db", 20 * np.log10(abs(common)))
 
 
 if __name__ == "__main__":
-    sim.main(body)
+    fixture.main(body, assembly=True)

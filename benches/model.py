@@ -10,11 +10,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 from measure.response import bandpass, floor_db  # noqa: E402
 from model import extract  # noqa: E402
 
-OSDI = sim.ROOT / "build" / "model" / "ccta.osdi"
+OSDI = fixture.ROOT / "build" / "model" / "ccta.osdi"
 MODEL_PORTS = ("vdd", "vss", "y", "x", "z", "zr", "op1", "op2", "on1", "itail", "vref")
 FLOOR_HZ = 100.0
 DC_HZ = 1.0
@@ -26,7 +26,7 @@ CODES = range(16)
 def worst_floor(floors):
     """(code, floor) of the highest floor over the codes."""
     if not floors:
-        raise sim.BenchError("no floors to choose from")
+        raise fixture.BenchError("no floors to choose from")
     code = max(floors, key=lambda c: (floors[c], -c))
     return code, floors[code]
 
@@ -34,12 +34,12 @@ def worst_floor(floors):
 def floor_error(model, transistor):
     """Magnitude of the worse model error over the frequencies of both dicts."""
     if not model or set(model) != set(transistor):
-        raise sim.BenchError(f"floors at {sorted(model)} Hz against {sorted(transistor)} Hz")
+        raise fixture.BenchError(f"floors at {sorted(model)} Hz against {sorted(transistor)} Hz")
     errors = {}
     for freq in model:
         error = abs(model[freq] - transistor[freq])
         if not math.isfinite(error):
-            raise sim.BenchError(f"floor error at {freq:g} Hz is not finite")
+            raise fixture.BenchError(f"floor error at {freq:g} Hz is not finite")
         errors[freq] = error
     return max(errors.values()), errors
 
@@ -62,9 +62,9 @@ def model_assembly(corner, params, figures, code):
     """Copy of the assembly with each CCTA instance replaced by its model at one code."""
     params = {instance: {**values, "i_tail": tail_at(figures[instance], code)}
               for instance, values in params.items()}
-    text = sim.ASSEMBLY.read_text()
+    text = fixture.PILOT_BPF.text()
     for instance in extract.INSTANCES:
-        start, stop, _, _ = sim.instance_nets(text, instance)
+        start, stop, _, _ = fixture.instance_nets(text, instance)
         ports, _ = extract.instance_ports(text, instance)
         line = (f"N{instance[1:]}  " + " ".join(ports[port] for port in MODEL_PORTS)
                 + f"  ccta_{instance[1:].lower()}")
@@ -89,7 +89,7 @@ def model_nodeset(corner, code):
 # ---- model runs --------------------------------------------------------------
 
 def tail_currents(point, params, corner):
-    text = sim.ASSEMBLY.read_text()
+    text = fixture.PILOT_BPF.text()
     currents = {}
     for instance in extract.INSTANCES:
         net = extract.instance_ports(text, instance)[0]["itail"]
@@ -107,31 +107,31 @@ def model_response(corner, path, params, code):
     every code gets the drift check of the running state.
     """
     tag = f"model_c{code}"
-    text = sim.ASSEMBLY.read_text()
+    text = fixture.PILOT_BPF.text()
     tails = sorted({extract.instance_ports(text, i)[0]["itail"] for i in extract.INSTANCES})
     probes = ["v(xdut.xbias.ps)"] + [f"v({extract.top(net)})" for net in tails]
-    drift = [f"v({node})" for node in sim.Z_NODES]
+    drift = [f"v({node})" for node in fixture.PILOT_BPF.z_nodes]
     # signoff loads [spice] osdi only into decks of its own, so every deck of
     # this command loads the compiled model itself.
     if not OSDI.exists():
-        raise sim.BenchError(f"{OSDI.relative_to(sim.ROOT)} is missing; run make model")
+        raise fixture.BenchError(f"{OSDI.relative_to(fixture.ROOT)} is missing; run make model")
     commands = [f"pre_osdi {OSDI}", "op", f"wrdata {tag}_op.txt " + " ".join(probes),
                 "tran 2n 1u", f"wrdata {tag}_drift.txt " + " ".join(drift),
                 "ac dec 40 1 100meg", f"wrdata {tag}.txt i(vlbp)"]
-    deck = f"* pilot_bpf Verilog-A biquad at code {code}\n" + sim.fixture(
-        corner, code=code, assembly=path, nodeset=model_nodeset(corner, code)) + sim.control(
+    deck = f"* pilot_bpf Verilog-A biquad at code {code}\n" + fixture.deck(
+        corner, code=code, path=path, nodeset=model_nodeset(corner, code)) + fixture.control(
         *commands)
-    sim.run(corner, tag, deck)
+    fixture.run(corner, tag, deck)
 
     point = extract.read_point(corner.folder / f"{tag}_op.txt", probes)
     drop = corner.vdd - point["v(xdut.xbias.ps)"]
-    if not sim.BIAS_DROP_RANGE[0] <= drop <= sim.BIAS_DROP_RANGE[1]:
-        raise sim.BenchError(f"{tag}: bias resistor drop {drop:.3f} V, not the running state")
-    trace = sim.read(corner, f"{tag}_drift.txt", drift)
+    if not fixture.BIAS_DROP_RANGE[0] <= drop <= fixture.BIAS_DROP_RANGE[1]:
+        raise fixture.BenchError(f"{tag}: bias resistor drop {drop:.3f} V, not the running state")
+    trace = fixture.read(corner, f"{tag}_drift.txt", drift)
     worst = max(float(abs(trace[name] - trace[name][0]).max()) for name in drift)
-    if worst > sim.Z_DRIFT_MAX:
-        raise sim.BenchError(f"{tag}: Z node drift {worst * 1e3:.2f} mV")
-    data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vlbp)"])
+    if worst > fixture.Z_DRIFT_MAX:
+        raise fixture.BenchError(f"{tag}: Z node drift {worst * 1e3:.2f} mV")
+    data = fixture.read(corner, f"{tag}.txt", ["frequency", "i(vlbp)"])
     return data, tail_currents(point, params, corner), worst
 
 
@@ -143,7 +143,7 @@ def check_tails(tails, figures, code):
     for instance, current in tails.items():
         error = (current - tail_at(figures[instance], code)) / figures[instance]["i_unit"]
         if not abs(error) <= 0.25:
-            raise sim.BenchError(f"model_c{code}: DAC tail of {instance} is {error:+.2f} units "
+            raise fixture.BenchError(f"model_c{code}: DAC tail of {instance} is {error:+.2f} units "
                                  "off the extracted line")
 
 
@@ -180,57 +180,57 @@ def body(corner):
 
     worst_code, worst = worst_floor({code: f[FLOOR_HZ] for code, f in floors.items()})
     transistor = floors_of(state["bp"])
-    error, errors = floor_error(floors[sim.RESET_CODE], transistor)
+    error, errors = floor_error(floors[fixture.RESET_CODE], transistor)
     prediction = predicted(params, figures)
-    model_bp = bandpass(responses[sim.RESET_CODE]["frequency"], responses[sim.RESET_CODE]["i(vlbp)"])
+    model_bp = bandpass(responses[fixture.RESET_CODE]["frequency"], responses[fixture.RESET_CODE]["i(vlbp)"])
     transistor_bp = bandpass(state["bp"]["frequency"], state["bp"]["i(vlbp)"])
 
-    sim.say("bp_floor_db", worst)
-    sim.say("bp_floor_code", worst_code)
-    sim.say("floor_err_db", error)
-    sim.say("floor_err_100hz_db", errors[FLOOR_HZ])
-    sim.say("floor_err_1hz_db", errors[DC_HZ])
-    sim.say("model_floor_100hz_db", floors[sim.RESET_CODE][FLOOR_HZ])
-    sim.say("transistor_floor_100hz_db", transistor[FLOOR_HZ])
-    sim.say("model_floor_1hz_db", floors[sim.RESET_CODE][DC_HZ])
-    sim.say("transistor_floor_1hz_db", transistor[DC_HZ])
-    sim.say("predicted_floor_db", prediction["bp"])
-    sim.say("predicted_hp_floor_db", prediction["hp"])
-    sim.say("predicted_lp_dc_db", prediction["lp_dc"])
-    sim.say("predicted_hp_hf_db", prediction["hp_hf"])
-    sim.say("model_f0_mhz", model_bp["f0_hz"] / 1e6)
-    sim.say("transistor_f0_mhz", transistor_bp["f0_hz"] / 1e6)
-    sim.say("model_q", model_bp["q"])
-    sim.say("transistor_q", transistor_bp["q"])
-    sim.say("model_peak_db", model_bp["peak_db"])
-    sim.say("model_z_drift_mv", 1e3 * max(drifts.values()))
-    sim.say("transistor_peak_db", transistor_bp["peak_db"])
+    fixture.say("bp_floor_db", worst)
+    fixture.say("bp_floor_code", worst_code)
+    fixture.say("floor_err_db", error)
+    fixture.say("floor_err_100hz_db", errors[FLOOR_HZ])
+    fixture.say("floor_err_1hz_db", errors[DC_HZ])
+    fixture.say("model_floor_100hz_db", floors[fixture.RESET_CODE][FLOOR_HZ])
+    fixture.say("transistor_floor_100hz_db", transistor[FLOOR_HZ])
+    fixture.say("model_floor_1hz_db", floors[fixture.RESET_CODE][DC_HZ])
+    fixture.say("transistor_floor_1hz_db", transistor[DC_HZ])
+    fixture.say("predicted_floor_db", prediction["bp"])
+    fixture.say("predicted_hp_floor_db", prediction["hp"])
+    fixture.say("predicted_lp_dc_db", prediction["lp_dc"])
+    fixture.say("predicted_hp_hf_db", prediction["hp_hf"])
+    fixture.say("model_f0_mhz", model_bp["f0_hz"] / 1e6)
+    fixture.say("transistor_f0_mhz", transistor_bp["f0_hz"] / 1e6)
+    fixture.say("model_q", model_bp["q"])
+    fixture.say("transistor_q", transistor_bp["q"])
+    fixture.say("model_peak_db", model_bp["peak_db"])
+    fixture.say("model_z_drift_mv", 1e3 * max(drifts.values()))
+    fixture.say("transistor_peak_db", transistor_bp["peak_db"])
     for code in CODES:
-        sim.say(f"floor_code{code}_db", floors[code][FLOOR_HZ])
+        fixture.say(f"floor_code{code}_db", floors[code][FLOOR_HZ])
     for instance in extract.INSTANCES:
         name = instance[1:].lower()
         values, extra = params[instance], figures[instance]
-        sim.say(f"{name}_rz_gohm", values["r_z"] * 1e-9)
-        sim.say(f"{name}_gm_us", extra["gm"] * 1e6)
-        sim.say(f"{name}_gm_rz", extra["gm_rz"])
-        sim.say(f"{name}_gm_rz_min", extra["gm_rz_min"])
-        sim.say(f"{name}_gm_exp", values["gm_exp"])
-        sim.say(f"{name}_rx_ohm", values["r_x"])
-        sim.say(f"{name}_rx_dc_ohm", extra["rx_dc"])
-        sim.say(f"{name}_ry_gohm", values["r_y"] * 1e-9)
-        sim.say(f"{name}_rop1_mohm", values["r_op1"] * 1e-6)
-        sim.say(f"{name}_rop2_mohm", values["r_op2"] * 1e-6)
-        sim.say(f"{name}_ron1_mohm", values["r_on1"] * 1e-6)
-        sim.say(f"{name}_cz_pf", values["c_z"] * 1e12)
-        sim.say(f"{name}_cx_ff", values["c_x"] * 1e15)
-        sim.say(f"{name}_copy_gain", values["s_z"] * values["k_z"])
-        sim.say(f"{name}_copy_lag_mrad", extra["copy_lag_mrad"])
-        sim.say(f"{name}_pair_lag_mrad", extra["pair_lag_mrad"])
-        sim.say(f"{name}_tau_z_ns", values["tau_z"] * 1e9)
-        sim.say(f"{name}_tau_p_ns", values["tau_p"] * 1e9)
+        fixture.say(f"{name}_rz_gohm", values["r_z"] * 1e-9)
+        fixture.say(f"{name}_gm_us", extra["gm"] * 1e6)
+        fixture.say(f"{name}_gm_rz", extra["gm_rz"])
+        fixture.say(f"{name}_gm_rz_min", extra["gm_rz_min"])
+        fixture.say(f"{name}_gm_exp", values["gm_exp"])
+        fixture.say(f"{name}_rx_ohm", values["r_x"])
+        fixture.say(f"{name}_rx_dc_ohm", extra["rx_dc"])
+        fixture.say(f"{name}_ry_gohm", values["r_y"] * 1e-9)
+        fixture.say(f"{name}_rop1_mohm", values["r_op1"] * 1e-6)
+        fixture.say(f"{name}_rop2_mohm", values["r_op2"] * 1e-6)
+        fixture.say(f"{name}_ron1_mohm", values["r_on1"] * 1e-6)
+        fixture.say(f"{name}_cz_pf", values["c_z"] * 1e12)
+        fixture.say(f"{name}_cx_ff", values["c_x"] * 1e15)
+        fixture.say(f"{name}_copy_gain", values["s_z"] * values["k_z"])
+        fixture.say(f"{name}_copy_lag_mrad", extra["copy_lag_mrad"])
+        fixture.say(f"{name}_pair_lag_mrad", extra["pair_lag_mrad"])
+        fixture.say(f"{name}_tau_z_ns", values["tau_z"] * 1e9)
+        fixture.say(f"{name}_tau_p_ns", values["tau_p"] * 1e9)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sim.say("cpu_s", usage.ru_utime + usage.ru_stime)
+    fixture.say("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":
-    sim.main(body)
+    fixture.main(body)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import model, sim  # noqa: E402
+import fixture  # noqa: E402
+from benches import model  # noqa: E402
 from measure.response import bandpass  # noqa: E402
 from measure.search import bisect_code  # noqa: E402
 from measure.spectrum import harmonics, thd_dbc, tone_gain_db  # noqa: E402
@@ -30,14 +31,14 @@ def grid():
 def tone_run(corner, params, figures, code, dc, peak):
     tag = f"model_tone_c{code}_i{dc:g}_a{peak:g}"
     path = model.model_assembly(corner, params, figures, code)
-    deck = f"* pilot_bpf Verilog-A biquad, tone at code {code}\n" + sim.fixture(
-        corner, code=code, idc=dc * 1e-6, tone=(peak * 1e-6, TONE_HZ), assembly=path,
-        nodeset=model.model_nodeset(corner, code)) + sim.control(
+    deck = f"* pilot_bpf Verilog-A biquad, tone at code {code}\n" + fixture.deck(
+        corner, code=code, idc=dc * 1e-6, tone=(peak * 1e-6, TONE_HZ), path=path,
+        nodeset=model.model_nodeset(corner, code)) + fixture.control(
         f"pre_osdi {model.OSDI}",
         f"tran 1n {STOP:g} 0 2n",
         f"wrdata {tag}.txt i(vlbp)")
-    sim.run(corner, tag, deck)
-    data = sim.read(corner, f"{tag}.txt", ["time", "i(vlbp)"])
+    fixture.run(corner, tag, deck)
+    data = fixture.read(corner, f"{tag}.txt", ["time", "i(vlbp)"])
     return harmonics(data["time"], data["i(vlbp)"], TONE_HZ, PERIODS, count=9)
 
 
@@ -52,18 +53,18 @@ def body(corner):
         return bandpass(data["frequency"], data["i(vlbp)"])["f0_hz"]
 
     code, error, _ = bisect_code(f0, TONE_HZ)
-    sim.say("code", code)
-    sim.say("f0_err_pct", error)
+    fixture.say("code", code)
+    fixture.say("f0_err_pct", error)
     worst = None
     for dc, peak in grid():
         amplitudes = tone_run(corner, params, figures, code, dc, peak)
         thd = thd_dbc(amplitudes)
         name = f"i{dc:g}_a{peak:g}".replace(".", "p")
-        sim.say(f"thd_{name}_dbc", thd)
-        sim.say(f"gain_{name}_db", tone_gain_db(amplitudes[0], peak * 1e-6))
+        fixture.say(f"thd_{name}_dbc", thd)
+        fixture.say(f"gain_{name}_db", tone_gain_db(amplitudes[0], peak * 1e-6))
         worst = thd if worst is None else max(worst, thd)
-    sim.say("thd_dbc", worst)
+    fixture.say("thd_dbc", worst)
 
 
 if __name__ == "__main__":
-    sim.main(body)
+    fixture.main(body)

@@ -10,76 +10,81 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 from measure.loop import phase_margin_deg, tian_loop_gain  # noqa: E402
 
 F0_HZ = 2.0e6
 
-# Each loop is opened between the port that drives it and the port it drives.
-# The Z3 loop (on1 of U3 into Z3) is opened at the pair input zr, because with
-# on1 cut alone the two biquad loops still hold Z3 at AC ground. At zr every
-# loop through the U3 pair is open, the Z3 loop and both biquad loops.
-LOOPS = {
-    "u3_x":  ("XU3", "xs"),  "u1_x":  ("XU1", "xs"),  "u2_x":  ("XU2", "xs"),
-    "u3_bp": ("XU3", "bpg"), "u1_bp": ("XU1", "bpg"), "u2_bp": ("XU2", "bpg"),
-    "u3_bn": ("XU3", "bng"), "u1_bn": ("XU1", "bng"), "u2_bn": ("XU2", "bng"),
-    "u3_z":  ("XU3", "zr"),
-}
-DRIVER = {"xs": "x", "bpg": "bpo", "bng": "bno", "zr": "z"}
+
+def probe_lines(drivers, receivers):
+    """Tian probe at one break, or at two breaks driven in anti-phase."""
+    if len(drivers) == 1:
+        return ("* Tian probe\n"
+                f"Vprobe {drivers[0]} {receivers[0]} dc 0 ac 1\n"
+                f"Iprobe 0 {receivers[0]} dc 0 ac 0\n")
+    (driver_p, driver_n), (receiver_p, receiver_n) = drivers, receivers
+    return ("* Tian probe, differential\n"
+            f"Vprobep {driver_p} {receiver_p} dc 0 ac 1\n"
+            f"Vproben {driver_n} {receiver_n} dc 0 ac 1 180\n"
+            f"Iprobep 0 {receiver_p} dc 0 ac 0\n"
+            f"Iproben 0 {receiver_n} dc 0 ac 0 180\n")
 
 
-def top(net):
-    # Nets inside the assembly seen from the testbench; iin is a port.
-    return "iin" if net == "iin" else f"xdut.{net}"
-
-
-def loop_gain(corner, name, nodes, code=sim.RESET_CODE):
-    instance, port = LOOPS[name]
-    _, _, nets, _ = sim.instance_nets(sim.ASSEMBLY.read_text(), instance)
-    driver, receiver = nets[sim.CCTA_PORTS.index(DRIVER[port])], "brk"
-    probe = ("* Tian probe\n"
-             f"Vprobe {driver} {receiver} dc 0 ac 1\n"
-             f"Iprobe 0 {receiver} dc 0 ac 0\n")
-    path, _ = sim.variant(corner, f"open_{name}", {(instance, port): "brk"}, inside=probe)
-    b = top(receiver)
+def loop_gain(corner, name, nodes, code=fixture.RESET_CODE, assembly=fixture.PILOT_BPF):
+    loop = assembly.loops[name]
+    ports, _ = fixture.port_nets(assembly, loop.instance)
+    sides = ("",) if len(loop.breaks) == 1 else ("p", "n")
+    receivers = [f"brk{side}" for side in sides]
+    drivers = [ports[driver] for _, driver in loop.breaks]
+    edits = {(loop.instance, port): receiver for (port, _), receiver in zip(loop.breaks, receivers)}
+    path, _ = fixture.variant(corner, f"open_{name}", edits, inside=probe_lines(drivers, receivers),
+                              assembly=assembly)
     tag = f"loop_{name}_c{code}"
-    text = f"* pilot_bpf loop {name} at code {code}\n" + sim.fixture(
-        corner, code=code, nodeset=nodes, assembly=path, iac=0) + sim.control(
+    voltages = [f"v({assembly.top(receiver)})" for receiver in receivers]
+    currents = [f"i(v.xdut.vprobe{side})" for side in sides]
+    vectors = " ".join(voltages + currents)
+    swap = [f"alter @v.xdut.vprobe{side}[acmag] = 0" for side in sides]
+    swap += [f"alter @i.xdut.iprobe{side}[acmag] = 1" for side in sides]
+    text = f"* {assembly.name} loop {name} at code {code}\n" + fixture.deck(
+        corner, code=code, nodeset=nodes, path=path, iac=0, assembly=assembly) + fixture.control(
         "ac dec 40 1k 1g",
-        f"wrdata {tag}_v.txt v({b}) i(v.xdut.vprobe)",
-        "alter @v.xdut.vprobe[acmag] = 0",
-        "alter @i.xdut.iprobe[acmag] = 1",
+        f"wrdata {tag}_v.txt {vectors}",
+        *swap,
         "ac dec 40 1k 1g",
-        f"wrdata {tag}_i.txt v({b}) i(v.xdut.vprobe)")
-    sim.run(corner, tag, text)
-    names = ["frequency", f"v({b})", "i(v.xdut.vprobe)"]
-    first = sim.read(corner, f"{tag}_v.txt", names)
-    second = sim.read(corner, f"{tag}_i.txt", names)
-    t = tian_loop_gain(first[names[1]], first[names[2]], second[names[1]], second[names[2]])
+        f"wrdata {tag}_i.txt {vectors}")
+    fixture.run(corner, tag, text)
+    names = ["frequency", *voltages, *currents]
+    first = fixture.read(corner, f"{tag}_v.txt", names)
+    second = fixture.read(corner, f"{tag}_i.txt", names)
+
+    def half(run, vectors):
+        # The differential-mode half circuit sees half of each p - n difference.
+        values = [run[vector] for vector in vectors]
+        return values[0] if len(values) == 1 else 0.5 * (values[0] - values[1])
+
+    t = tian_loop_gain(half(first, voltages), half(first, currents),
+                       half(second, voltages), half(second, currents))
     return phase_margin_deg(first["frequency"], t)
 
 
-def lags(corner, nodes):
+def lags(corner, nodes, assembly=fixture.PILOT_BPF):
     """Phase error of each block at 2 MHz, from ammeters in a copy of the assembly."""
-    edits = {("XU3", "x"): "am_x3", ("XU3", "op1"): "am_u3",
-             ("XU1", "op1"): "am_u1", ("XU2", "op1"): "am_u2"}
-    meters = ("* ammeters\n"
-              "Vam_x3 iin am_x3 0\n"
-              "Vam_u3 am_u3 x1 0\n"
-              "Vam_u1 am_u1 x2 0\n"
-              "Vam_u2 am_u2 iin 0\n")
-    path, _ = sim.variant(corner, "ammeters", edits, inside=meters)
+    path, meter = fixture.ammeter_variant(corner, "ammeters", assembly)
     tag = "lags"
-    meter = {k: f"i(v.xdut.vam_{k})" for k in ("x3", "u3", "u1", "u2")}
-    text = "* pilot_bpf block lags\n" + sim.fixture(
-        corner, nodeset=nodes, assembly=path) + sim.control(
-        *sim.state_commands(tag),
+    text = f"* {assembly.name} block lags\n" + fixture.deck(
+        corner, nodeset=nodes, path=path, assembly=assembly) + fixture.control(
+        *fixture.state_commands(tag, assembly),
         f"ac lin 3 {F0_HZ * 0.999:g} {F0_HZ * 1.001:g}",
         f"wrdata {tag}.txt " + " ".join(meter.values()))
-    sim.run(corner, tag, text)
-    sim.check_state(corner, tag)
-    data = sim.read(corner, f"{tag}.txt", ["frequency", *meter.values()])
-    x3, u3, u1, u2 = (data[meter[k]][1] for k in ("x3", "u3", "u1", "u2"))
+    fixture.run(corner, tag, text)
+    fixture.check_state(corner, tag, assembly)
+    data = fixture.read(corner, f"{tag}.txt", ["frequency", *meter.values()])
+
+    def current(group):
+        values = [data[meter[name]][1] for name in assembly.lag_groups[group]]
+        return values[0] if len(values) == 1 else values[0] - values[1]
+
+    x3, u3, u1, u2 = (current(group) for group in ("x3", "u3", "u1", "u2"))
     # Ideal: U3 gives -i3, each integrator +90 deg from its X current.
     return {"lag_u3_mrad": -1e3 * np.angle(-u3 / x3),
             "lag_u1_mrad": 1e3 * (np.pi / 2 - np.angle(u1 / u3)),
@@ -88,25 +93,27 @@ def lags(corner, nodes):
 
 # The U3 pair loop is the one loop through a transconductor, so it is also
 # opened at both ends of the code range.
-CODE_SWEEP = ("u3_z", (0, 15))
+SWEEP_CODES = (0, 15)
 
 
-def body(corner):
-    name, codes = CODE_SWEEP
+def body(corner, assembly):
+    name, codes = assembly.pair_loop, SWEEP_CODES
     # The seeds of every code are made first, side by side.
-    seeds = dict(zip((sim.RESET_CODE, *codes),
-                     sim.each(lambda code: sim.nodeset(corner, code), (sim.RESET_CODE, *codes))))
-    nodes = seeds[sim.RESET_CODE]
+    seeds = dict(zip((fixture.RESET_CODE, *codes),
+                     fixture.each(lambda code: fixture.nodeset(corner, code, assembly=assembly),
+                                  (fixture.RESET_CODE, *codes))))
+    nodes = seeds[fixture.RESET_CODE]
     # Each loop has its own copy of the assembly, so the loops run side by side.
-    margins = dict(zip(LOOPS, sim.each(lambda name: loop_gain(corner, name, nodes), LOOPS)))
+    margins = dict(zip(assembly.loops, fixture.each(
+        lambda loop: loop_gain(corner, loop, nodes, assembly=assembly), assembly.loops)))
     for code in codes:
-        margins[f"{name}_c{code}"] = loop_gain(corner, name, seeds[code], code)
-    for name, margin in margins.items():
-        sim.say(f"pm_{name}_deg", margin)
-    sim.say("pm_deg", min(margins.values()))
-    for name, value in lags(corner, nodes).items():
-        sim.say(name, value)
+        margins[f"{name}_c{code}"] = loop_gain(corner, name, seeds[code], code, assembly)
+    for loop, margin in margins.items():
+        fixture.say(f"pm_{loop}_deg", margin)
+    fixture.say("pm_deg", min(margins.values()))
+    for figure, value in lags(corner, nodes, assembly).items():
+        fixture.say(figure, value)
 
 
 if __name__ == "__main__":
-    sim.main(body)
+    fixture.main(body, assembly=True)

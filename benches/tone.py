@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 from measure.spectrum import harmonics, tone_gain_db  # noqa: E402
 
 TONE_HZ = 2.0e6
@@ -26,27 +26,30 @@ def average(time, value, start):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def body(corner):
-    code = sim.RESET_CODE
-    nodes = sim.nodeset(corner, code)
-    state = sim.running_state(corner, code, nodes, "state")
+def body(corner, assembly):
+    code = fixture.RESET_CODE
+    nodes = fixture.nodeset(corner, code, assembly=assembly)
+    state = fixture.running_state(corner, code, nodes, "state", assembly=assembly)
     tag = "tone"
-    text = "* pilot_bpf tone at the reset code\n" + sim.fixture(
-        corner, code=code, idc=2e-6, tone=(TONE_PEAK, TONE_HZ), nodeset=nodes) + sim.control(
+    meters = assembly.meters("bp")
+    supplies = ["i(vdd)", "i(vddd)", "v(vdd)", "v(vddd)"]
+    text = f"* {assembly.name} tone at the reset code\n" + fixture.deck(
+        corner, code=code, idc=2e-6, tone=(TONE_PEAK, TONE_HZ), nodeset=nodes,
+        assembly=assembly) + fixture.control(
         f"tran 1n {STOP:g} 0 2n",
-        f"wrdata {tag}.txt i(vlbp) i(vdd) i(vddd) v(vdd) v(vddd)")
-    sim.run(corner, tag, text)
-    data = sim.read(corner, f"{tag}.txt", ["time", "i(vlbp)", "i(vdd)", "i(vddd)", "v(vdd)", "v(vddd)"])
+        f"wrdata {tag}.txt " + " ".join(meters + supplies))
+    fixture.run(corner, tag, text)
+    data = fixture.read(corner, f"{tag}.txt", ["time", *meters, *supplies])
 
-    amplitudes = harmonics(data["time"], data["i(vlbp)"], TONE_HZ, PERIODS, count=9)
+    amplitudes = harmonics(data["time"], assembly.signal(data, "bp"), TONE_HZ, PERIODS, count=9)
     start = STOP - PERIODS / TONE_HZ
     power = -(average(data["time"], data["i(vdd)"] * data["v(vdd)"], start)
               + average(data["time"], data["i(vddd)"] * data["v(vddd)"], start))
 
-    sim.say("gain_db", tone_gain_db(amplitudes[0], TONE_PEAK))
-    sim.say("power_mw", power * 1e3)
-    sim.say("supply_ua", state["supply_ua"])
+    fixture.say("gain_db", tone_gain_db(amplitudes[0], TONE_PEAK))
+    fixture.say("power_mw", power * 1e3)
+    fixture.say("supply_ua", state["supply_ua"])
 
 
 if __name__ == "__main__":
-    sim.main(body)
+    fixture.main(body, assembly=True)

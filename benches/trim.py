@@ -1,72 +1,124 @@
 # ==============================================================================
 # trim.py  Code search, f0, Q and BP floor of the biquad
 # ==============================================================================
-"""Sweep every code in AC, pick the one nearest 2.0 MHz and measure BP there."""
+"""Pick the code nearest 2.0 MHz in AC and measure BP there."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 from measure.response import bandpass, floor_db  # noqa: E402
 from measure.search import bisect_code, nearest_code  # noqa: E402
 
 TARGET_HZ = 2.0e6
+RUN_IDC = 2e-6
+# Input DC per side at which the differential biquad is also read at its
+# chosen code, because U3's common-mode correction changes sign over it.
+SIDE_IDC = (0.0, 3e-6)
 
 
-def response(corner, code, idc=2e-6):
-    """BP, LP and HP responses at one code, after the running-state check."""
-    tag = f"ac_c{code}"
-    text = f"* pilot_bpf ac at code {code}\n" + sim.fixture(
-        corner, code=code, idc=idc, nodeset=sim.nodeset(corner, code, idc)) + sim.control(
-        *sim.state_commands(tag),
-        "ac dec 40 1 100meg",
-        f"wrdata {tag}.txt i(vlbp) i(vllp) i(vlhp)")
-    sim.run(corner, tag, text)
-    state = sim.check_state(corner, tag)
-    data = sim.read(corner, f"{tag}.txt", ["frequency", "i(vlbp)", "i(vllp)", "i(vlhp)"])
+def response(corner, code, idc=RUN_IDC, assembly=fixture.PILOT_BPF, seed_idc=None):
+    """BP, LP and HP responses at one code, after the running-state and sign checks."""
+    tag = f"ac_c{code}" + ("" if idc == RUN_IDC else f"_i{idc * 1e6:g}")
+    meters = [meter for signal in ("bp", "lp", "hp") for meter in assembly.meters(signal)]
+    commands = [*fixture.state_commands(tag, assembly),
+                "ac dec 40 1 100meg",
+                f"wrdata {tag}.txt " + " ".join(meters)]
+    if assembly.differential:
+        commands += fixture.rejection_commands(tag, assembly)
+    text = f"* {assembly.name} ac at code {code}\n" + fixture.deck(
+        corner, code=code, idc=idc, assembly=assembly,
+        nodeset=fixture.nodeset(corner, code, idc, assembly=assembly, seed_idc=seed_idc)) + fixture.control(
+        *commands)
+    fixture.run(corner, tag, text)
+    state = fixture.check_state(corner, tag, assembly)
+    raw = fixture.read(corner, f"{tag}.txt", ["frequency", *meters])
+    data = {"frequency": raw["frequency"],
+            **{f"i(vl{signal})": assembly.signal(raw, signal) for signal in ("bp", "lp", "hp")}}
+    f0 = bandpass(data["frequency"], data["i(vlbp)"])["f0_hz"]
+    fixture.check_signs(tag, data["frequency"], data["i(vlbp)"], data["i(vllp)"], data["i(vlhp)"], f0)
+    if assembly.differential:
+        state["rejection_db"] = fixture.read_rejection(corner, tag, assembly)[2]
     return data, state
 
 
-def search(corner):
+def search(corner, assembly=fixture.PILOT_BPF):
     """f0 of every code; returns the chosen code, its error and all results."""
     results = {}
-    for code, (data, state) in enumerate(sim.each(lambda c: response(corner, c), range(16))):
+    for code, (data, state) in enumerate(fixture.each(lambda c: response(corner, c, assembly=assembly),
+                                                      range(16))):
         results[code] = (bandpass(data["frequency"], data["i(vlbp)"]), data, state)
     code, error = nearest_code({c: r[0]["f0_hz"] for c, r in results.items()}, TARGET_HZ)
     return code, error, results
 
 
-def bisect(corner):
-    """Chosen code and its f0 error from about six codes, for benches that need no sweep."""
-    def f0(code):
-        data, _ = response(corner, code)
-        return bandpass(data["frequency"], data["i(vlbp)"])["f0_hz"]
-    code, error, _ = bisect_code(f0, TARGET_HZ)
+def bisect(corner, assembly=fixture.PILOT_BPF, results=None):
+    """Chosen code and its f0 error from about six codes, for benches that need no sweep.
+
+    results, where given, collects the figures, response and state of every
+    code measured.
+    """
+    results = {} if results is None else results
+
+    def measure(code):
+        if code not in results:
+            data, state = response(corner, code, assembly=assembly)
+            results[code] = (bandpass(data["frequency"], data["i(vlbp)"]), data, state)
+        return results[code][0]["f0_hz"]
+
+    # The differential biquad measures both ends and the reset code side by
+    # side first, which bisection at tt visits anyway.
+    if assembly.differential:
+        fixture.each(measure, (0, 15, fixture.RESET_CODE))
+    code, error, _ = bisect_code(measure, TARGET_HZ)
     return code, error
 
 
-def body(corner):
-    code, error, results = search(corner)
-    figures, data, state = results[code]
-    untrimmed = results[sim.RESET_CODE][0]["f0_hz"]
+def side_response(corner, code, idc, assembly):
+    """BP figures at another input DC, seeded from the state at the running DC first."""
+    # Newton usually reaches the state at another DC from the 2 uA seed, which
+    # saves two seed transients. Where it does not, the DC gets seeds of its own.
+    try:
+        data, _ = response(corner, code, idc, assembly, seed_idc=RUN_IDC)
+    except fixture.BenchError as error:
+        print(f"note: {error}; seeding at {idc * 1e6:g} uA", flush=True)
+        data, _ = response(corner, code, idc, assembly)
+    return bandpass(data["frequency"], data["i(vlbp)"])
 
-    sim.say("code", code)
-    sim.say("f0_untrimmed_mhz", untrimmed / 1e6)
-    sim.say("f0_mhz", figures["f0_hz"] / 1e6)
-    sim.say("f0_err_pct", error)
-    sim.say("q", figures["q"])
-    sim.say("bp_peak_db", figures["peak_db"])
-    sim.say("bp_floor_db", floor_db(data["frequency"], data["i(vlbp)"], 100.0))
-    sim.say("bp_floor_1hz_db", floor_db(data["frequency"], data["i(vlbp)"], 1.0))
-    sim.say("supply_ua", state["supply_ua"])
-    sim.say("z_drift_mv", state["z_drift_mv"])
-    for output in ("hp", "bp", "lp"):
-        sim.say(f"{output}_dc_ua", state[f"{output}_dc_ua"])
-    for c in range(16):
-        sim.say(f"f0_code{c}_mhz", results[c][0]["f0_hz"] / 1e6)
+
+def body(corner, assembly):
+    if assembly.differential:
+        results = {}
+        code, error = bisect(corner, assembly, results)
+    else:
+        code, error, results = search(corner, assembly)
+    figures, data, state = results[code]
+    untrimmed = results[fixture.RESET_CODE][0]["f0_hz"]
+
+    fixture.say("code", code)
+    fixture.say("f0_untrimmed_mhz", untrimmed / 1e6)
+    fixture.say("f0_mhz", figures["f0_hz"] / 1e6)
+    fixture.say("f0_err_pct", error)
+    fixture.say("q", figures["q"])
+    fixture.say("bp_peak_db", figures["peak_db"])
+    fixture.say("bp_floor_db", floor_db(data["frequency"], data["i(vlbp)"], 100.0))
+    fixture.say("bp_floor_1hz_db", floor_db(data["frequency"], data["i(vlbp)"], 1.0))
+    fixture.say("supply_ua", state["supply_ua"])
+    fixture.say("z_drift_mv", state["z_drift_mv"])
+    for output in assembly.outputs:
+        fixture.say(f"{output}_dc_ua", state[f"{output}_dc_ua"])
+    if assembly.differential:
+        fixture.say("z_common_max_mv", state["z_common_max_mv"])
+        fixture.say("rejection_db", state["rejection_db"])
+        sides = fixture.each(lambda idc: side_response(corner, code, idc, assembly), SIDE_IDC)
+        for idc, side in zip(SIDE_IDC, sides):
+            fixture.say(f"f0_{idc * 1e6:g}ua_mhz", side["f0_hz"] / 1e6)
+            fixture.say(f"q_{idc * 1e6:g}ua", side["q"])
+    for c in sorted(results):
+        fixture.say(f"f0_code{c}_mhz", results[c][0]["f0_hz"] / 1e6)
 
 
 if __name__ == "__main__":
-    sim.main(body)
+    fixture.main(body, assembly=True)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
@@ -24,7 +24,7 @@ SIGNAL_PORTS = ("y", "x", "z", "op1", "op2", "on1")
 OUTPUTS = ("op1", "op2", "on1")
 METERED = SIGNAL_PORTS + ("itail",)
 SUPPLIES = ("vdd", "vss")
-CODES = (0, sim.RESET_CODE, 15)
+CODES = (0, fixture.RESET_CODE, 15)
 PARAMS_FILE = "model_params.json"
 
 # ---- steps and frequencies ---------------------------------------------------
@@ -39,7 +39,7 @@ BISECTIONS = 200
 
 TAIL_LOAD = "sg13_hv_pmos  w=8u   l=2u"
 
-# Nets of the assembly's ports as the fixture of benches/sim.py names them.
+# Nets of the assembly's ports as the fixture's deck body names them.
 TOP_NETS = {"vdd": "vdd", "vss": "0", "vdd_d": "vddd", "iin": "iin",
             "hp": "hp", "bp": "bp", "lp": "lp"}
 
@@ -210,7 +210,7 @@ def read_point(path, names):
     try:
         table = read_wrdata(path, names)
     except MeasureError as error:
-        raise sim.BenchError(str(error)) from None
+        raise fixture.BenchError(str(error)) from None
     return {name.lower(): number(name, table[name][0]) for name in names}
 
 
@@ -219,10 +219,10 @@ def read_steps(path, names, scale, expected):
     try:
         table = read_wrdata(path, [scale, *names])
     except MeasureError as error:
-        raise sim.BenchError(str(error)) from None
+        raise fixture.BenchError(str(error)) from None
     values = table[scale]
     if values.size != 3 or not np.allclose(values, expected, rtol=1e-6, atol=1e-12):
-        raise sim.BenchError(f"{path}: sweep at {values} where {expected} was run")
+        raise fixture.BenchError(f"{path}: sweep at {values} where {expected} was run")
     return [{name.lower(): number(name, table[name][row]) for name in names} for row in range(3)]
 
 
@@ -230,7 +230,7 @@ def read_sweep(path, names):
     try:
         table = read_wrdata(path, ["frequency", *names])
     except MeasureError as error:
-        raise sim.BenchError(str(error)) from None
+        raise fixture.BenchError(str(error)) from None
     return {name.lower(): table[name] for name in ["frequency", *names]}
 
 
@@ -238,7 +238,7 @@ def at_frequency(sweep, name, freq):
     """Value of a sweep vector at one of its own frequencies."""
     index = np.flatnonzero(np.isclose(sweep["frequency"], freq, rtol=1e-6))
     if index.size != 1:
-        raise sim.BenchError(f"the sweep holds no point at {freq:g} Hz")
+        raise fixture.BenchError(f"the sweep holds no point at {freq:g} Hz")
     return complex(sweep[name][index[0]])
 
 
@@ -248,12 +248,12 @@ def at_frequency(sweep, name, freq):
 
 def instance_ports(text, instance):
     """Port-to-net map and cell of one CCTA instance of the assembly."""
-    _, _, nets, cell = sim.instance_nets(text, instance)
+    _, _, nets, cell = fixture.instance_nets(text, instance)
     if cell not in CCTA_CELLS:
-        raise sim.BenchError(f"{instance} is a {cell}, not a CCTA")
-    names = sim.CELL_PORTS[cell]
+        raise fixture.BenchError(f"{instance} is a {cell}, not a CCTA")
+    names = fixture.CELL_PORTS[cell]
     if len(nets) != len(names):
-        raise sim.BenchError(f"{instance} has {len(nets)} nets for {len(names)} ports")
+        raise fixture.BenchError(f"{instance} has {len(nets)} nets for {len(names)} ports")
     return dict(zip(names, nets)), cell
 
 
@@ -263,11 +263,11 @@ def top(net):
 
 def biquad_state(corner):
     """DC levels, X currents and BP response of the transistor biquad at the reset code."""
-    text = sim.ASSEMBLY.read_text()
+    text = fixture.PILOT_BPF.text()
     ports = {instance: instance_ports(text, instance)[0] for instance in INSTANCES}
     meter = {instance: f"am_{instance.lower()}" for instance in INSTANCES}
     lines = "".join(f"V{meter[i]} {ports[i]['x']} {meter[i]} 0\n" for i in INSTANCES)
-    path, _ = sim.variant(corner, "xmeters", {(i, "x"): meter[i] for i in INSTANCES},
+    path, _ = fixture.variant(corner, "xmeters", {(i, "x"): meter[i] for i in INSTANCES},
                           inside="* X ammeters\n" + lines)
 
     nets = sorted({ports[i][p] for i in INSTANCES for p in SIGNAL_PORTS + ("vref",)}
@@ -275,16 +275,16 @@ def biquad_state(corner):
     probes = [f"v({top(net)})" for net in nets]
     currents = [f"i(v.xdut.v{meter[i]})" for i in INSTANCES]
     tag = "biquad"
-    deck = "* pilot_bpf transistor biquad at the reset code\n" + sim.fixture(
-        corner, code=sim.RESET_CODE, nodeset=sim.nodeset(corner, sim.RESET_CODE),
-        assembly=path) + sim.control(
-        *sim.state_commands(tag),
+    deck = "* pilot_bpf transistor biquad at the reset code\n" + fixture.deck(
+        corner, code=fixture.RESET_CODE, nodeset=fixture.nodeset(corner, fixture.RESET_CODE),
+        path=path) + fixture.control(
+        *fixture.state_commands(tag),
         "op",
         f"wrdata {tag}_levels.txt " + " ".join(probes + currents),
         "ac dec 40 1 100meg",
         f"wrdata {tag}_ac.txt i(vlbp)")
-    sim.run(corner, tag, deck)
-    state = sim.check_state(corner, tag)
+    fixture.run(corner, tag, deck)
+    state = fixture.check_state(corner, tag)
     point = read_point(corner.folder / f"{tag}_levels.txt", probes + currents)
     levels = {net: point[probe] for net, probe in zip(nets, probes)}
     levels["vss"] = 0.0
@@ -306,21 +306,21 @@ def seed_values(corner, code):
     value, so one transient seeds every code.
     """
     values = {}
-    for line in sim.nodeset(corner, sim.RESET_CODE).read_text().splitlines():
+    for line in fixture.nodeset(corner, fixture.RESET_CODE).read_text().splitlines():
         for entry in line.split()[1:]:
             node, _, value = entry[2:].partition(")=")
             values[node] = value
-    wanted, settled = sim.code_bits(code), sim.code_bits(sim.RESET_CODE)
+    wanted, settled = fixture.code_bits(code), fixture.code_bits(fixture.RESET_CODE)
     moved = {}
     for node, value in values.items():
-        match = sim.BIT_NODE.search(node)
+        match = fixture.BIT_NODE.search(node)
         if match:
             group = next(index for index in range(1, 5) if match.group(index) is not None)
             bit = int(match.group(group))
             if wanted[bit] != settled[bit]:
                 donors = [other for other in range(4) if settled[other] == wanted[bit]]
                 if not donors:
-                    raise sim.BenchError(f"the reset code holds no bit at {wanted[bit]}")
+                    raise fixture.BenchError(f"the reset code holds no bit at {wanted[bit]}")
                 position = match.start(group)
                 value = values[node[:position] + str(donors[0]) + node[position + 1:]]
         moved[node] = value
@@ -339,7 +339,7 @@ def block_nodeset(corner, instance, text, code):
     ports, _ = instance_ports(text, instance)
     nets = set(ports.values())
     for name in ("Xbias", "Xdac"):
-        nets |= set(sim.instance_nets(text, name)[2])
+        nets |= set(fixture.instance_nets(text, name)[2])
     inside = f"xdut.{instance.lower()}."
     renamed = {}
     for node, value in seed_values(corner, code).items():
@@ -381,11 +381,11 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
              "Vss    vss    0  0",
              "Vddd   vdd_d  0  {vddd}",
              "Ven    en     0  {vddd}"]
-    for bit, level in enumerate(sim.code_bits(code)):
+    for bit, level in enumerate(fixture.code_bits(code)):
         lines += [f"Vc{bit}    cs{bit}    0  dc {level * corner.vddd:g}",
                   f"Rc{bit}    cs{bit}    code{bit}  1k"]
     for name in ("Xbias", "Xdac"):
-        _, _, nets, block = sim.instance_nets(text, name)
+        _, _, nets, block = fixture.instance_nets(text, name)
         lines.append(f"{name}  " + " ".join(nets) + f"  {block}")
 
     # ---- other tails ---------------------------------------------------------
@@ -394,7 +394,7 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
         lines.append(f"XMload{index}  {net} {net} vdd vdd  {TAIL_LOAD}")
 
     # ---- device under test ---------------------------------------------------
-    nets = [f"dut_{port}" if port in METERED else ports[port] for port in sim.CELL_PORTS[cell]]
+    nets = [f"dut_{port}" if port in METERED else ports[port] for port in fixture.CELL_PORTS[cell]]
     lines.append("Xdut   " + " ".join(nets) + f"  {cell}")
     for port in METERED:
         lines.append(f"Vam_{port}  {ports[port]}  dut_{port}  dc 0 ac 0")
@@ -402,7 +402,7 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
     # ---- drives --------------------------------------------------------------
     x_net, y_net = ports["x"], ports["y"]
     if x_net in SUPPLIES:
-        raise sim.BenchError(f"{instance}: X is wired to {x_net}")
+        raise fixture.BenchError(f"{instance}: X is wired to {x_net}")
     lines.append(f"Ix     0  {x_net}  dc {x_current:.9g} ac 0")
     held = []
     for port in ("z",) + OUTPUTS:
@@ -410,13 +410,13 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
         if net in SUPPLIES or net in held:
             continue
         if net in (x_net, y_net):
-            raise sim.BenchError(f"{instance}: {port} shares net {net} with X or Y")
+            raise fixture.BenchError(f"{instance}: {port} shares net {net} with X or Y")
         if net not in levels:
-            raise sim.BenchError(f"{instance}: no DC level for net {net}")
+            raise fixture.BenchError(f"{instance}: no DC level for net {net}")
         held.append(net)
         lines.append(f"Vh_{net}  {net}  0  dc {levels[net]:.9g} ac 0")
     if ports["z"] not in held:
-        raise sim.BenchError(f"{instance}: Z is wired to {ports['z']}")
+        raise fixture.BenchError(f"{instance}: Z is wired to {ports['z']}")
 
     vectors = ([f"i(vam_{port})" for port in METERED] + [f"i(vh_{net})" for net in held]
                + [f"v(dut_{port})" for port in METERED])
@@ -447,8 +447,8 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
 
     # ---- Z steps -------------------------------------------------------------
     commands += steps(f"c{code}_z", z_source, z_level, STEP_V)
-    if code != sim.RESET_CODE:
-        return "\n".join(lines) + "\n" + sim.control(*commands), tables, vectors, wiring
+    if code != fixture.RESET_CODE:
+        return "\n".join(lines) + "\n" + fixture.control(*commands), tables, vectors, wiring
 
     # ---- X and port steps ----------------------------------------------------
     commands += steps("x", "ix", x_current, STEP_X)
@@ -473,7 +473,7 @@ def block_deck(corner, instance, levels, x_current, text, code, seed=None):
                      f"ac lin 1 {NODE_HZ:g} {NODE_HZ:g}",
                      f"wrdata {tables[f'ac_{port}'][0]} v(dut_{port}) i(vam_{port})",
                      f"alter @vam_{port}[acmag] = 0"]
-    return "\n".join(lines) + "\n" + sim.control(*commands), tables, vectors, wiring
+    return "\n".join(lines) + "\n" + fixture.control(*commands), tables, vectors, wiring
 
 
 def read_block(corner, tables, vectors, wiring):
@@ -544,11 +544,11 @@ def fit_instance(points, sweeps, wiring):
                                law_step(high, low, "op1"))
         tails[code] = -mid["i(vam_itail)"]
         g_balance[code] = balance_gm(g_secant[code], v_d(low), v_d(high), tails[code])
-    i_unit, n_zero = tail_line(tails, sim.RESET_CODE)
+    i_unit, n_zero = tail_line(tails, fixture.RESET_CODE)
     line = {code: i_unit * (n_zero + code) for code in CODES}
-    gm_ref, i_ref, gm_exp = gm_law(line, g_balance, sim.RESET_CODE)
+    gm_ref, i_ref, gm_exp = gm_law(line, g_balance, fixture.RESET_CODE)
 
-    reset = sim.RESET_CODE
+    reset = fixture.RESET_CODE
     high, low, mid = points[f"c{reset}_zhigh"], points[f"c{reset}_zlow"], points[f"c{reset}_mid"]
     op1_step = law_step(high, low, "op1")
     k_op2 = law_step(high, low, "op2") / op1_step
@@ -629,18 +629,18 @@ def settled_seed(corner, name, deck):
     """Seed from a transient operating point of a block deck that Newton lost."""
     head = deck.split(".control")[0]
     table = corner.folder / f"{name}_settled.txt"
-    sim.run_permissive(corner, f"{name}_settle", head + sim.control(
+    fixture.run_permissive(corner, f"{name}_settle", head + fixture.control(
         "optran 1 1 1 2n 6u 3u", "op", f"print all > {table.name}"))
     if not table.exists():
-        raise sim.BenchError(f"{name}: no transient operating point to seed it")
-    values = sim._node_values(table)
+        raise fixture.BenchError(f"{name}: no transient operating point to seed it")
+    values = fixture.node_values(table)
     return write_nodeset(corner.folder / f"{name}_settled.inc",
                          {node: f"{value:.9g}" for node, value in values.items()})
 
 
 def extract(corner, state):
     """Parameters of every instance, written to the run folder as JSON."""
-    text = sim.ASSEMBLY.read_text()
+    text = fixture.PILOT_BPF.text()
     params, figures = {}, {}
     for instance in INSTANCES:
         tables = {}
@@ -652,17 +652,17 @@ def extract(corner, state):
             # codes 0 and 15 (U3 at ss, -40 C, bcs), so such a deck is run once
             # more from a transient operating point of its own.
             try:
-                sim.run(corner, name, deck)
-            except sim.BenchError:
+                fixture.run(corner, name, deck)
+            except fixture.BenchError:
                 seed = settled_seed(corner, name, deck)
                 deck, written, vectors, wiring = block_deck(*arguments, seed=seed)
-                sim.run(corner, name, deck)
+                fixture.run(corner, name, deck)
             tables.update(written)
         points, sweeps = read_block(corner, tables, vectors, wiring)
         try:
             params[instance], figures[instance] = fit_instance(points, sweeps, wiring)
         except MeasureError as error:
-            raise sim.BenchError(f"{instance}: {error}") from None
+            raise fixture.BenchError(f"{instance}: {error}") from None
     (corner.folder / PARAMS_FILE).write_text(json.dumps(
         {"corner": corner.name, "params": params, "figures": figures}, indent=2) + "\n")
     return params, figures
@@ -673,5 +673,5 @@ if __name__ == "__main__":
         params, _ = extract(corner, biquad_state(corner))
         for instance, values in params.items():
             for name, value in values.items():
-                sim.say(f"{instance.lower()}_{name}", value)
-    sim.main(body)
+                fixture.say(f"{instance.lower()}_{name}", value)
+    fixture.main(body)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import pytest  # noqa: E402
 
-from benches import sim  # noqa: E402
+import fixture  # noqa: E402
 
 
 # ---- signoff corner ----------------------------------------------------------
@@ -20,4 +20,4 @@ def corner(tmp_path, monkeypatch):
                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
                        "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2"}.items():
         monkeypatch.setenv(key, value)
-    return sim.Corner()
+    return fixture.Corner()

@@ -7,7 +7,7 @@ import json
 import pytest
 
 from benches import flow
-from benches.sim import BenchError
+from fixture import BenchError
 
 SLACKS = "slow setup 15.2457 hold 0.4540\nfast setup 15.6843 hold 0.1868\n"
 

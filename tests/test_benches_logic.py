@@ -5,7 +5,7 @@
 import pytest
 
 from benches import logic
-from benches.sim import BenchError
+from fixture import BenchError
 
 CLEAN = """\
 checks = 4759

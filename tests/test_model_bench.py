@@ -4,7 +4,8 @@
 
 import pytest
 
-from benches import model, sim
+import fixture
+from benches import model
 
 
 # ---- worst figures -----------------------------------------------------------
@@ -15,7 +16,7 @@ def test_worst_floor_is_the_highest_in_both_orders():
 
 
 def test_worst_floor_needs_floors():
-    with pytest.raises(sim.BenchError):
+    with pytest.raises(fixture.BenchError):
         model.worst_floor({})
 
 
@@ -33,12 +34,12 @@ def test_floor_error_is_never_negative():
 
 
 def test_floor_error_refuses_unmatched_frequencies():
-    with pytest.raises(sim.BenchError):
+    with pytest.raises(fixture.BenchError):
         model.floor_error({100.0: -85.0}, {100.0: -85.0, 1.0: -110.0})
 
 
 def test_floor_error_refuses_nan():
-    with pytest.raises(sim.BenchError, match="not finite"):
+    with pytest.raises(fixture.BenchError, match="not finite"):
         model.floor_error({100.0: float("nan"), 1.0: -110.0}, {100.0: -85.0, 1.0: -110.0})
 
 
@@ -63,9 +64,9 @@ def test_model_assembly_wires_each_instance_as_the_assembly(corner):
 def test_tail_check_catches_a_wrong_level_shifter():
     figures = {"XU2": {"i_unit": 1e-6, "n_zero": 9.0}}
     model.check_tails({"XU2": 15.1e-6}, figures, 6)
-    with pytest.raises(sim.BenchError, match="units off"):
+    with pytest.raises(fixture.BenchError, match="units off"):
         model.check_tails({"XU2": 16.0e-6}, figures, 6)
-    with pytest.raises(sim.BenchError, match="units off"):
+    with pytest.raises(fixture.BenchError, match="units off"):
         model.check_tails({"XU2": float("nan")}, figures, 6)
 
 

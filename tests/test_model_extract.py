@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import sim
+import fixture
 from measure.errors import MeasureError
 from model import extract
 
@@ -171,24 +171,24 @@ def test_read_point():
 
 
 def test_read_point_missing_file(tmp_path):
-    with pytest.raises(sim.BenchError, match="no such file"):
+    with pytest.raises(fixture.BenchError, match="no such file"):
         extract.read_point(tmp_path / "absent.txt", NAMES)
 
 
 def test_read_point_unreadable_line(tmp_path):
     path = spoiled(tmp_path, lambda lines: [lines[0], lines[1].replace("e", "x", 1)])
-    with pytest.raises(sim.BenchError, match="non-numeric"):
+    with pytest.raises(fixture.BenchError, match="non-numeric"):
         extract.read_point(path, NAMES)
 
 
 def test_read_point_nan(tmp_path):
     path = spoiled(tmp_path, lambda lines: [lines[0], lines[1].replace("1.56120000e+00", "nan")])
-    with pytest.raises(sim.BenchError, match="non-finite"):
+    with pytest.raises(fixture.BenchError, match="non-finite"):
         extract.read_point(path, NAMES)
 
 
 def test_read_point_missing_vector():
-    with pytest.raises(sim.BenchError, match="no column"):
+    with pytest.raises(fixture.BenchError, match="no column"):
         extract.read_point(CASES / "model_block_point.txt", NAMES + ["i(vam_op1)"])
 
 
@@ -200,7 +200,7 @@ def test_read_steps():
 
 
 def test_read_steps_refuses_a_sweep_that_was_not_run():
-    with pytest.raises(sim.BenchError, match="sweep at"):
+    with pytest.raises(fixture.BenchError, match="sweep at"):
         extract.read_steps(CASES / "model_block_steps.txt", NAMES, "v-sweep", (1.5, 1.51, 1.52))
 
 
@@ -208,14 +208,14 @@ def test_read_steps_refuses_a_short_sweep(tmp_path):
     lines = (CASES / "model_block_steps.txt").read_text().splitlines(keepends=True)
     path = tmp_path / "steps.txt"
     path.write_text("".join(lines[:3]))
-    with pytest.raises(sim.BenchError, match="sweep at"):
+    with pytest.raises(fixture.BenchError, match="sweep at"):
         extract.read_steps(path, NAMES, "v-sweep", (1.5512, 1.5612, 1.5712))
 
 
 # ---- assembly wiring ---------------------------------------------------------
 
 def test_instance_ports_of_the_assembly():
-    text = sim.ASSEMBLY.read_text()
+    text = fixture.PILOT_BPF.text()
     ports, cell = extract.instance_ports(text, "XU3")
     assert cell == "ccta_in"
     assert ports["pd"] == "pd" and ports["x"] == "iin"
@@ -225,7 +225,7 @@ def test_instance_ports_of_the_assembly():
 
 def test_instance_ports_refuses_a_short_line():
     text = "XU3 vdd vss y x xs z zr op1 op2 on1 itail vref vbn vcn vbp vcp bpo bpg bno bng ccta_in\n"
-    with pytest.raises(sim.BenchError, match="20 nets for 21 ports"):
+    with pytest.raises(fixture.BenchError, match="20 nets for 21 ports"):
         extract.instance_ports(text, "XU3")
 
 
@@ -240,7 +240,7 @@ TRUE = {
     "i_op1_0": 20e-9, "i_op2_0": -15e-9, "i_on1_0": 5e-9, "r_op1": 30e6, "r_op2": 25e6,
     "r_on1": 8e6, "c_op1": 40e-15, "c_op2": 45e-15, "c_on1": 20e-15, "c_y": 9e-15,
 }
-PORTS = dict(zip(sim.CCTA_PORTS, "vdd vss vref iin iin z3 z3 x1 hp z3 itail3 vref vbn vcn vbp "
+PORTS = dict(zip(fixture.CCTA_PORTS, "vdd vss vref iin iin z3 z3 x1 hp z3 itail3 vref vbn vcn vbp "
                                  "vcp b3p b3p b3n b3n".split()))
 WIRING = {"ports": PORTS, "shared": ["on1"], "x_net": "iin", "z_source": "vh_z3"}
 LEVEL = {"z3": 1.52, "x1": 1.49, "hp": 1.5, "vref": 1.485}
