@@ -30,7 +30,7 @@ unless a row says otherwise.
        1 us transient from the operating point in which no Z node may move by
        more than 5 mV.
      - trim.q and tone.gain_db at tt; the running-state check of trim, tone,
-       lp and stab (``benches/sim.py``), with its own pytest cases.
+       lp and stab (``fixture/state.py``), with its own pytest cases.
    * - R2
      - serious
      - Excess phase on the outer loop raises Q and the BP gain at f0, and the

@@ -241,7 +241,8 @@ prints.
 | rtl/ | tune_reg.sv, the tuning register |
 | flow/ | the OpenROAD flow configuration of tune_reg and its netlist scripts |
 | benches/ | the testbenches (Python commands around ngspice decks and the tune_reg testbench and flow), benches/blocks/ with the block decks, and record.sh, which keeps each run of the records outside CI beside its log |
+| fixture/ | the DC-state fixture that the testbenches and the model extraction share: the description of each assembly (pilot_bpf and pilot_bpf_diff), the deck body, the ngspice runner, the seeds and the running-state check |
 | measure/ | measurement code: responses, code search, spectra, Tian loop gain, settling |
-| signoff/ | the sign-off configurations of the biquad and of each leaf cell, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the biquad, of the differential biquad and of each leaf cell, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults under tests/faults/ and test inputs under tests/cases/ |
 | doc/ | the datasheet and its table generator, the CPU-time table generator (cpu_table.py), design review table, corner and mismatch record, model records, the tune_reg description, plots, and notes on the design failures met |

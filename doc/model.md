@@ -59,7 +59,7 @@ source at its DC current in the biquad, and the nets of Z and of the outputs
 are held by voltage sources at their DC levels in the biquad. The levels and
 X currents come from the transistor biquad at the reset code, run with
 ammeters at the X ports, the operating-point seed and the running-state check
-of benches/sim.py.
+of the fixture package (fixture/).
 
 Every step below is a three-point DC sweep about the DC level. The
 parameters are taken as listed in the following table.
@@ -86,7 +86,7 @@ parameters are written to model_params.json in the run folder.
 
 The model biquad is the assembly with each CCTA instance line replaced by a
 model instance on the same nets, driven by the photodiode model and loaded by
-the next-stage models of benches/sim.py. Its op is seeded at the bias and
+the next-stage models of the fixture package. Its op is seeded at the bias and
 tune_dac nodes only, and at every code a 1 us transient from the op must keep
 every Z node within 5 mV and the DAC current into each model within a quarter
 unit of its i_tail. The testbench prints the following figures.

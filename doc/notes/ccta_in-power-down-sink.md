@@ -12,4 +12,4 @@ The figures of the sink are listed below. The iin levels come from a scratch run
 
 The leakage at 105 C is about 2e-6 of the 3 uA full-scale photocurrent, and the capacitance is lost in the 2 pF of the photodiode. stab at tt gave the same margins as without the device (pm_u3_x_deg 62.68 on revision 0bb9087 and on revision 946cbae).
 
-The benches take the extra port through a port list for each cell (CELL_PORTS in benches/sim.py), which is read by the assembly variants and by the model extraction.
+The benches take the extra port through a port list for each cell (CELL_PORTS in fixture/assembly.py), which is read by the assembly variants and by the model extraction.

@@ -1,7 +1,7 @@
 # Operating point of the model biquad
 
 The model biquad keeps the transistor bias and tune_dac cells, so its op needs
-the seed of benches/sim.py. Three failures were met at tt and fast.
+the seed of the fixture package (fixture/state.py). Three failures were met at tt and fast.
 
 - The first model read its tail current from the itail port. In the first
   Newton iterations the DAC output was not yet settled, the sensed tail fell
