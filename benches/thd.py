@@ -14,7 +14,7 @@ from measure.spectrum import harmonics, thd_dbc, tone_gain_db  # noqa: E402
 
 TONE_HZ = 2.0e6
 TONE_PEAK = 2e-6
-STOP = 20e-6
+STOP = 10e-6
 PERIODS = 10
 CODE_EDGE = 0.2e-6
 PINS = ("v(code0)", "v(code1)", "v(code2)", "v(code3)")

@@ -16,7 +16,11 @@ import fixture  # noqa: E402
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.option seed=1\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(fixture.state, "SEEDS", tmp_path / "seeds")
+    for key, value in {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
                        "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2"}.items():
         monkeypatch.setenv(key, value)

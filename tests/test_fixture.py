@@ -266,3 +266,66 @@ def test_differential_state_commands_probe_vref_and_six_z_nodes():
     assert record.endswith(" v(xdut.vref)")
     assert record.count("v(xdut.z") == 6 and probe.count("v(xdut.z") == 6
     assert "vref" not in " ".join(fixture.state_commands("lp"))
+
+
+# ---- seeds shared between runs -----------------------------------------------
+
+def fake_seed(made):
+    def fake(corner, name, text):
+        made.append((corner.folder, name))
+        table = re.search(r"print all > (\S+)", text).group(1)
+        (corner.folder / table).write_text("xdut.z1 = 1.5\n")
+        return "Transient op finished successfully"
+    return fake
+
+
+def test_sample_takes_the_nominal_seed(corner, tmp_path, monkeypatch):
+    made = []
+    monkeypatch.setattr(state, "run_permissive", fake_seed(made))
+    monkeypatch.setattr(state, "STATE_LOCKS", {})
+    assert fixture.settled_state(corner, 6, 2e-6) == {"xdut.z1": 1.5}
+
+    # A mismatch sample of the same corner, in a run folder of its own.
+    sample = tmp_path / "sample_1"
+    sample.mkdir()
+    header = sample / "header.spice"
+    header.write_text("* tt sample 1\n.lib models.lib mos_tt_mismatch\n.option seed=7\n")
+    monkeypatch.setattr(corner, "folder", sample)
+    monkeypatch.setattr(corner, "header", str(header))
+    monkeypatch.setattr(state, "STATE_LOCKS", {})
+    assert fixture.settled_state(corner, 6, 2e-6) == {"xdut.z1": 1.5}
+    assert len(made) == 1 and made[0][0].parent == tmp_path / "seeds"
+    assert (sample / "state_c6_i2.txt").exists()
+    shared_header = (made[0][0] / "header.spice").read_text()
+    assert "mismatch" not in shared_header and "seed" not in shared_header
+
+
+def test_other_cells_make_their_own_seed(corner, monkeypatch):
+    made = []
+    monkeypatch.setattr(state, "run_permissive", fake_seed(made))
+    monkeypatch.setattr(state, "STATE_LOCKS", {})
+    fixture.settled_state(corner, 6, 2e-6)
+    (corner.folder / "state_c6_i2.txt").unlink()
+    with open(corner.netlist, "a") as cells:
+        cells.write("R1 a b 1k\n")
+    monkeypatch.setattr(state, "STATE_LOCKS", {})
+    fixture.settled_state(corner, 6, 2e-6)
+    assert len({folder for folder, _ in made}) == 2
+
+
+def test_failed_seed_is_not_tried_again(corner, monkeypatch):
+    tried = []
+
+    def fail(corner, name, text):
+        tried.append(name)
+        return "Error: transient op failed"
+
+    monkeypatch.setattr(state, "run_permissive", fail)
+    monkeypatch.setattr(state, "STATE_LOCKS", {})
+    with pytest.raises(fixture.BenchError):
+        fixture.settled_state(corner, 6, 2e-6)
+    count = len(tried)
+    assert count == len(fixture.SEED_SETTINGS)
+    with pytest.raises(fixture.BenchError, match="shared seed"):
+        fixture.settled_state(corner, 6, 2e-6)
+    assert len(tried) == count
