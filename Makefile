@@ -25,7 +25,7 @@ SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png logic flow model signoff $(addprefix signoff-,$(LEAVES)) crossings mismatch qterms model-thd model-crossings model-records clean
+.PHONY: sim test pytest gds png logic flow model signoff $(addprefix signoff-,$(LEAVES)) crossings mismatch qterms model-thd model-crossings model-records codes clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: gds logic model
@@ -126,6 +126,11 @@ model-crossings: gds model
 	@$(call each_corner,$(CROSSINGS),model,$(CORNERS),build/records/model_)
 
 model-records: model-thd model-crossings
+
+# f0 of every code at the four locked corners, for doc/plots/plots.py.
+codes: gds logic model
+	@mkdir -p build/records
+	@$(call each_corner,$(RECORDS),codes,$(LOCKED),build/records/codes_)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # ==============================================================================
 # trim.py  Code search, f0, Q and BP floor of the biquad
 # ==============================================================================
-"""Pick the code nearest 2.0 MHz in AC and measure BP there."""
+"""Find the code nearest 2.0 MHz in AC by bisection and measure BP there."""
 
 import sys
 from pathlib import Path
@@ -68,10 +68,9 @@ def bisect(corner, assembly=fixture.PILOT_BPF, results=None):
             results[code] = (bandpass(data["frequency"], data["i(vlbp)"]), data, state)
         return results[code][0]["f0_hz"]
 
-    # The differential biquad measures both ends and the reset code side by
-    # side first, which bisection at tt visits anyway.
-    if assembly.differential:
-        fixture.each(measure, (0, 15, fixture.RESET_CODE))
+    # Both ends and the reset code are measured side by side first, because
+    # bisection at tt visits them anyway.
+    fixture.each(measure, (0, 15, fixture.RESET_CODE))
     code, error, _ = bisect_code(measure, TARGET_HZ)
     return code, error
 
@@ -88,12 +87,12 @@ def side_response(corner, code, idc, assembly):
     return bandpass(data["frequency"], data["i(vlbp)"])
 
 
-def body(corner, assembly):
-    if assembly.differential:
+def body(corner, assembly, sweep=False):
+    if sweep:
+        code, error, results = search(corner, assembly)
+    else:
         results = {}
         code, error = bisect(corner, assembly, results)
-    else:
-        code, error, results = search(corner, assembly)
     figures, data, state = results[code]
     untrimmed = results[fixture.RESET_CODE][0]["f0_hz"]
 
@@ -121,4 +120,9 @@ def body(corner, assembly):
 
 
 if __name__ == "__main__":
-    fixture.main(body, assembly=True)
+    # "sweep" after the assembly's name measures all 16 codes, for the
+    # datasheet's f0 against code (make codes). CI bisects.
+    SWEEP = "sweep" in sys.argv[1:]
+    if SWEEP:
+        sys.argv.remove("sweep")
+    fixture.main(lambda corner, assembly: body(corner, assembly, SWEEP), assembly=True)

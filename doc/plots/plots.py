@@ -3,12 +3,10 @@
 # ==============================================================================
 """Responses at the chosen code and f0 against code at four corners.
 
-The PNGs in doc/plots were made by
-    signoff sim signoff/pilot_bpf.toml trim --corner CORNER
-for CORNER in tt, slow, fast and cold, with build/signoff/pilot_bpf.sim.trim
-copied to build/trim/CORNER.run after each run, and then by
-    python3 doc/plots/plots.py build/trim/tt.run build/trim/slow.run \\
-        build/trim/fast.run build/trim/cold.run
+The PNGs in doc/plots are made from the full code sweep of make codes by
+    python3 doc/plots/plots.py build/records/codes_tt.run \\
+        build/records/codes_slow.run build/records/codes_fast.run \\
+        build/records/codes_cold.run
 """
 
 import re
