@@ -57,14 +57,15 @@ def loop_gain(corner, name, nodes, code=fixture.RESET_CODE, assembly=fixture.PIL
     first = fixture.read(corner, f"{tag}_v.txt", names)
     second = fixture.read(corner, f"{tag}_i.txt", names)
 
-    def half(run, vectors):
-        # The differential-mode half circuit sees half of each p - n difference.
-        values = [run[vector] for vector in vectors]
-        return values[0] if len(values) == 1 else 0.5 * (values[0] - values[1])
-
     t = tian_loop_gain(half(first, voltages), half(first, currents),
                        half(second, voltages), half(second, currents))
     return phase_margin_deg(first["frequency"], t)
+
+
+def half(run, vectors):
+    """One probe's vector, or the differential-mode half circuit's share of a p and n pair."""
+    values = [run[vector] for vector in vectors]
+    return values[0] if len(values) == 1 else 0.5 * (values[0] - values[1])
 
 
 def lags(corner, nodes, assembly=fixture.PILOT_BPF):

@@ -2,11 +2,20 @@
 # test_fixture_assembly.py  Assembly descriptions, differential reading, signs
 # ==============================================================================
 
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import fixture
 from benches import stab
+from measure.loop import phase_margin_deg, tian_loop_gain
+from measure.wrdata import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
 
 SINGLE = fixture.PILOT_BPF
 DIFF = fixture.PILOT_BPF_DIFF
@@ -171,6 +180,36 @@ def test_differential_probe_is_driven_in_anti_phase():
     assert "Iproben 0 brkn dc 0 ac 0 180\n" in text
     assert stab.probe_lines(["x1"], ["brk"]) == ("* Tian probe\nVprobe x1 brk dc 0 ac 1\n"
                                                  "Iprobe 0 brk dc 0 ac 0\n")
+
+
+def test_differential_probe_reads_the_half_circuit(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    names = ["frequency", "v(bp)", "v(bn)", "i(vprobep)", "i(vproben)"]
+    deck = ((CASES / "loop_vccs_rc_diff.sp").read_text()
+            + stab.probe_lines(["ap", "an"], ["bp", "bn"])
+            + fixture.control("ac dec 20 1k 10g", "wrdata run1.txt " + " ".join(names[1:]),
+                              "alter @vprobep[acmag] = 0", "alter @vproben[acmag] = 0",
+                              "alter @iprobep[acmag] = 1", "alter @iproben[acmag] = 1",
+                              "ac dec 20 1k 10g", "wrdata run2.txt " + " ".join(names[1:])))
+    (tmp_path / "diff.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "diff.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+    first = read_wrdata(tmp_path / "run1.txt", names)
+    second = read_wrdata(tmp_path / "run2.txt", names)
+    voltages, currents = ["v(bp)", "v(bn)"], ["i(vprobep)", "i(vproben)"]
+    measured = tian_loop_gain(stab.half(first, voltages), stab.half(first, currents),
+                              stab.half(second, voltages), stab.half(second, currents))
+
+    # The loop of loop_vccs_rc.sp with rq in parallel with rx/2.
+    s = 2j * math.pi * first["frequency"]
+    y_q = 1 / 1e6 + 1 / 0.5e6 + s * 1e-12
+    y_series = 1 / 10e3 + s * 0.5e-12
+    y_n = 1 / 100e3 + s * 3e-12
+    expected = 1e-3 * y_series / (y_q * y_n + y_q * y_series + y_n * y_series)
+    assert np.max(np.abs(np.abs(measured / expected) - 1)) < 0.01
+    assert np.max(np.abs(np.angle(measured / expected, deg=True))) < 1.0
+    freq = first["frequency"]
+    assert phase_margin_deg(freq, measured) == pytest.approx(phase_margin_deg(freq, expected), abs=0.1)
 
 
 # ---- signs and rejection -----------------------------------------------------
