@@ -15,7 +15,8 @@ from measure.search import bisect_code, nearest_code  # noqa: E402
 TARGET_HZ = 2.0e6
 RUN_IDC = 2e-6
 # Input DC per side at which the differential biquad is also read at its
-# chosen code, because U3's common-mode correction changes sign over it.
+# chosen code. U3's common-mode correction carries this DC and must hold its
+# range over it.
 SIDE_IDC = (0.0, 3e-6)
 
 
