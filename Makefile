@@ -9,6 +9,7 @@ OPENVAF         ?= openvaf
 export PDK_ROOT ?= /opt/pdk
 CONFIG          := signoff/pilot_bpf.toml
 LEAVES          := ccta ccta_in bias tune_dac
+ASSEMBLIES      := pilot_bpf pilot_bpf_diff
 BENCHES         := trim thd tone stab startup model
 MODEL           := build/model/ccta.osdi
 
@@ -25,7 +26,7 @@ SHORTEST  := trim thd stab startup
 SAMPLES   := 30
 JOBS      ?= 4
 
-.PHONY: sim test pytest gds png logic flow model signoff $(addprefix signoff-,$(LEAVES)) crossings mismatch qterms model-thd model-crossings model-records codes clean
+.PHONY: sim test pytest gds png logic flow model signoff $(addprefix signoff-,$(LEAVES) $(ASSEMBLIES)) crossings mismatch qterms model-thd model-crossings model-records codes clean
 
 # ---- whole biquad at typical -------------------------------------------------
 sim: gds logic model
@@ -69,16 +70,15 @@ test: pytest gds model signoff
 pytest: logic
 	$(PYTHON) -m pytest tests -q
 
-# The leaf configurations share no output and run side by side, each log
-# printed whole when it ends. The biquad extracts every leaf again, so it
-# runs after them.
+# Every configuration runs side by side, each in its own folder under
+# build/signoff, and each log is printed whole when it ends. The biquads
+# extract the drawn leaves again for themselves.
 signoff: gds logic model
-	$(MAKE) --no-print-directory -j4 -Otarget $(addprefix signoff-,$(LEAVES))
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory -j6 -Otarget $(addprefix signoff-,$(LEAVES) $(ASSEMBLIES))
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-$(addprefix signoff-,$(LEAVES)): signoff-%:
+$(addprefix signoff-,$(LEAVES) $(ASSEMBLIES)): signoff-%:
 	signoff run signoff/$*.toml
 
 # ---- corner crossings and mismatch -------------------------------------------
