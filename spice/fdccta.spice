@@ -5,10 +5,9 @@
 .subckt fdccta vdd vss y xp xn xsp xsn zp zn zrp zrn op1p op1n op2p op2n op3p op3n
 + itail vref vbn vcn vbp vcp bpop bpgp bnop bngp bpon bpgn bnon bngn cmp cmn cmr cmo cmg
 
-* Each half is the CCII of ccta with the same devices, so its X loop, booster
-* loops and X-to-Z copy keep the margins and the mismatch of the drawn ccta.
-* vref is not used inside, because the pair takes Z+ against Z- and the
-* common-mode feedback takes its reference at cmr.
+* Each half repeats the CCII of ccta device for device, with its integrating
+* capacitor. vref is not used inside, because the pair takes Z+ against Z-
+* and the common-mode feedback takes its reference at cmr.
 
 * ==============================================================================
 * Half p, X+ to Z+
@@ -34,8 +33,8 @@ XMxn2p nxp   vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMzpp  pzp   vgp   vdd   vdd   sg13_hv_pmos  w=17u  l=1.2u  ; matches XMxpp
 XMzpcp zp    bpgp  pzp   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2  ; unit cascode pair at 10 uA
 XMzncp zp    bngp  nzp   vss   sg13_hv_nmos  w=8u   l=1u    ; unit cascode
-XMzn1p nzp   vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, fixed half of the sink
-XMzn2p nzp   cmg   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, common-mode half of the sink
+XMzn1p nzp   cmg   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, 5 uA, on the common-mode diode
+XMzn2p nzp   cmg   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- NMOS booster ------------------------------------------------------------
 XMbnfp vss   nzp   sfnp  sfnp  sg13_hv_pmos  w=20u  l=1u    ng=2  ; wide follower, low V_SG
@@ -78,8 +77,8 @@ XMxn2n nxn   vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u
 XMzpn  pzn   vgn   vdd   vdd   sg13_hv_pmos  w=17u  l=1.2u  ; matches XMxpn
 XMzpcn zn    bpgn  pzn   vdd   sg13_hv_pmos  w=14u  l=1u    ng=2  ; unit cascode pair at 10 uA
 XMzncn zn    bngn  nzn   vss   sg13_hv_nmos  w=8u   l=1u    ; unit cascode
-XMzn1n nzn   vbn   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, fixed half of the sink
-XMzn2n nzn   cmg   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, common-mode half of the sink
+XMzn1n nzn   cmg   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, 5 uA, on the common-mode diode
+XMzn2n nzn   cmg   vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ---- NMOS booster ------------------------------------------------------------
 XMbnfn vss   nzn   sfnn  sfnn  sg13_hv_pmos  w=20u  l=1u    ng=2  ; wide follower, low V_SG
@@ -103,12 +102,17 @@ XCintn zn    vss         cap_cmim            w=47u    l=47u    ; 3.31 pF, ccta's
 * ==============================================================================
 
 * Two PMOS pairs compare cmp and cmn with cmr, and their reference drains sum
-* into the cascoded diode at cmo. Each Z sink has one unit on cmg, so a rise
-* of the Z common mode raises both sinks by g_m of one sense device times the
-* rise, and the loop crosses near g_m/(2 pi C). Its only other pole is cmo,
-* one diode against three unit gates, far above that crossing. The sense
-* drains run into a matching stack, so both sides of each pair see the same
-* V_DS.
+* into the cascoded diode at cmo. Both units of each Z sink hang on cmg, so a
+* rise of the Z common mode raises each sink by twice g_m of one sense device
+* times the rise, and the loop crosses near 2 g_m/(2 pi C). Its only other
+* pole is cmo, one diode against four unit gates, far above that crossing.
+* The sense drains run into a matching stack, so both sides of each pair see
+* the same V_DS.
+
+* The Z sinks sit at nz, which their boosters hold between 0.35 V and 0.72 V
+* over the corners, while the diode sits under vcn. The wide cascode lifts
+* nco toward nz, because the g_ds of the sinks on that difference is the
+* imbalance that the loop must hold with a common-mode offset.
 
 * ---- sense pairs -------------------------------------------------------------
 XMct1  ct1   vbp   vdd   vdd   sg13_hv_pmos  w=14u  l=2u    ng=2  ; P unit, 5 uA
@@ -119,9 +123,9 @@ XMcs2  cx    cmn   ct2   ct2   sg13_hv_pmos  w=20u  l=1u
 XMcr2  cmo   cmr   ct2   ct2   sg13_hv_pmos  w=20u  l=1u
 
 * ---- diodes ------------------------------------------------------------------
-XMcoc  cmo   vcn   nco   vss   sg13_hv_nmos  w=8u   l=1u    ; unit cascode, XMco near the V_DS of the sinks
+XMcoc  cmo   vcn   nco   vss   sg13_hv_nmos  w=24u  l=1u    ng=3  ; three unit cascodes, lift nco toward nz
 XMco   nco   cmo   vss   vss   sg13_hv_nmos  w=8u   l=2u    ; N unit, 5 uA at balance
-XMcxc  cx    vcn   ncx   vss   sg13_hv_nmos  w=8u   l=1u    ; matching stack for the sense drains
+XMcxc  cx    vcn   ncx   vss   sg13_hv_nmos  w=24u  l=1u    ng=3  ; matching stack for the sense drains
 XMcx   ncx   cx    vss   vss   sg13_hv_nmos  w=8u   l=2u
 
 * ==============================================================================
@@ -131,7 +135,8 @@ XMcx   ncx   cx    vss   vss   sg13_hv_nmos  w=8u   l=2u
 * The tail, the pair and the NMOS mirrors are those of ccta. Each output wire
 * takes one side of the pair against a PMOS source at half of the tail, so g
 * of one wire is half of g_m of ccta and the differential integrator
-* (2 g/(s C)) keeps the unity-gain frequency of ccta with 3.33 pF on each Z.
+* (2 g/(s C)) keeps the unity-gain frequency of ccta with about 3.3 pF on
+* each Z.
 * Halving g this way instead of doubling C keeps the two MIMs at the size of
 * ccta's, and each signal path passes one mirror node instead of the two of
 * the PMOS path of ccta. A half tail with a half-width pair and ccta's

@@ -184,8 +184,8 @@ let op1p_dc_na     = i(vop1p)*1e9
 let op1n_dc_na     = i(vop1n)*1e9
 let tail_ua        = i(vtail)*1e6
 let pair_tail_ua   = abs(@n.xdut.xmt.nsg13_hv_pmos[ids])*1e6
-let sink_fixed_ua  = @n.xdut.xmzn1p.nsg13_hv_nmos[ids]*1e6
-let sink_cm_ua     = @n.xdut.xmzn2p.nsg13_hv_nmos[ids]*1e6
+let sink_ua        = (@n.xdut.xmzn1p.nsg13_hv_nmos[ids] + @n.xdut.xmzn2p.nsg13_hv_nmos[ids])*1e6
+let copy_ua        = abs(@n.xdut.xmzpp.nsg13_hv_pmos[ids])*1e6
 let gm_pair_us     = @n.xdut.xmg1.nsg13_hv_pmos[gm]*1e6
 let gm_pair_ccta_us = @n.xcc.xmg1.nsg13_hv_pmos[gm]*1e6
 let gm_sense_us    = @n.xdut.xmcs1.nsg13_hv_pmos[gm]*1e6
@@ -206,8 +206,8 @@ echo "op1p_dc_na = $&op1p_dc_na"
 echo "op1n_dc_na = $&op1n_dc_na"
 echo "tail_ua = $&tail_ua"
 echo "pair_tail_ua = $&pair_tail_ua"
-echo "sink_fixed_ua = $&sink_fixed_ua"
-echo "sink_cm_ua = $&sink_cm_ua"
+echo "sink_ua = $&sink_ua"
+echo "copy_ua = $&copy_ua"
 echo "gm_pair_us = $&gm_pair_us"
 echo "gm_pair_ccta_us = $&gm_pair_ccta_us"
 echo "gm_sense_us = $&gm_sense_us"
