@@ -22,7 +22,7 @@ The block runs below hold the Z pair at DC with an inductor, as fdccta_int does,
 | as above, and XMcoc of three units | -1.6 mV | 0.6 mV | -4.6 mV | -2.3 mV | -4.2 mV | 5.1 mV | -7.4 mV | -12.8 mV |
 | both sink units on cmg, XMcoc of three units (kept) | -1.2 mV | 0.4 mV | -3.5 mV | -1.7 mV | -8.6 mV | 13.6 mV | -9.9 mV | -35.3 mV |
 
-fdccta_int on the kept version gave the figures below. Its common mode still moves by 35 mV at cold with each Z node 0.2 V from vref, where the least saturation margin of the Z-side devices is 0.11 V. A 2 uA tone swings each Z node by about 25 mV in the differential biquad, half of the single-ended swing, and there the loop keeps its gain.
+fdccta_int on the kept version gave the figures below. Its common mode still moves by 35 mV at cold with each Z node 0.2 V from vref, where the least saturation margin of the Z-side devices is 0.11 V. A 2 uA tone swings each Z node by about 25 mV in the differential biquad, half of the 50 mV of the single-ended one.
 
 | Corner | Common mode at balance | With each Z node 0.2 V from vref | Loop crossing | Phase margin |
 |---|---|---|---|---|
