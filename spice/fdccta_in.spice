@@ -168,8 +168,9 @@ XMg2    d2    zrn   gt    gt    sg13_hv_pmos  w=2u   l=1u
 
 * The mirrors are those of ccta_in, with source resistors for matching and
 * every cascode alike. Each p output takes its NMOS copy from d1 and its PMOS
-* copy from d2, each n output the other way round. The op3 copies sit 10%
-* above the op1 copies, as on1 sits above op1 in ccta_in.
+* copy from d2, each n output the other way round. The op3 copies sit 18%
+* above the op1 copies, where on1 sits 10% above op1 in ccta_in, because the
+* differential biquad at 10% gave Q of 0.953 at tt and 0.896 at slow.
 
 * ---- NMOS mirrors from d1 ----------------------------------------------------
 XMn1    n1    d1    n1s   vss   sg13_hv_nmos  w=2.5u l=0.5u
@@ -181,9 +182,9 @@ XRk11   k11s  vss   vss   rppd                w=1u   l=50u
 XMk12   k12   d1    k12s  vss   sg13_hv_nmos  w=2.5u l=0.5u
 XMk12c  op2p  vcn   k12   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
 XRk12   k12s  vss   vss   rppd                w=1u   l=50u
-XMk13   k13   d1    k13s  vss   sg13_hv_nmos  w=2.75u l=0.5u ; op3 10% above op1
+XMk13   k13   d1    k13s  vss   sg13_hv_nmos  w=2.95u l=0.5u ; op3 18% above op1, centres Q
 XMk13c  op3p  vcn   k13   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
-XRk13   k13s  vss   vss   rppd                w=1u   l=44.77u
+XRk13   k13s  vss   vss   rppd                w=1u   l=41.73u
 XMk14   k14   d1    k14s  vss   sg13_hv_nmos  w=2.5u l=0.5u
 XMk14c  pt1   vcn   k14   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
 XRk14   k14s  vss   vss   rppd                w=1u   l=50u
@@ -198,9 +199,9 @@ XRk21   k21s  vss   vss   rppd                w=1u   l=50u
 XMk22   k22   d2    k22s  vss   sg13_hv_nmos  w=2.5u l=0.5u
 XMk22c  op2n  vcn   k22   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
 XRk22   k22s  vss   vss   rppd                w=1u   l=50u
-XMk23   k23   d2    k23s  vss   sg13_hv_nmos  w=2.75u l=0.5u
+XMk23   k23   d2    k23s  vss   sg13_hv_nmos  w=2.95u l=0.5u
 XMk23c  op3n  vcn   k23   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
-XRk23   k23s  vss   vss   rppd                w=1u   l=44.77u
+XRk23   k23s  vss   vss   rppd                w=1u   l=41.73u
 XMk24   k24   d2    k24s  vss   sg13_hv_nmos  w=2.5u l=0.5u
 XMk24c  pt2   vcn   k24   vss   sg13_hv_nmos  w=8u   l=0.5u  ng=2
 XRk24   k24s  vss   vss   rppd                w=1u   l=50u
@@ -215,9 +216,9 @@ XRs11   vdd   s11s  vss   rppd                w=1u   l=30u
 XMs12   s12   pt1   s12s  vdd   sg13_hv_pmos  w=4u   l=0.5u
 XMs12c  op2n  vcp   s12   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
 XRs12   vdd   s12s  vss   rppd                w=1u   l=30u
-XMs13   s13   pt1   s13s  vdd   sg13_hv_pmos  w=4.4u l=0.5u
+XMs13   s13   pt1   s13s  vdd   sg13_hv_pmos  w=4.72u l=0.5u
 XMs13c  op3n  vcp   s13   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
-XRs13   vdd   s13s  vss   rppd                w=1u   l=26.86u
+XRs13   vdd   s13s  vss   rppd                w=1u   l=25.04u
 
 * ---- PMOS mirrors from pt2 ---------------------------------------------------
 XMp2    p2    pt2   p2s   vdd   sg13_hv_pmos  w=4u   l=0.5u
@@ -229,8 +230,8 @@ XRs21   vdd   s21s  vss   rppd                w=1u   l=30u
 XMs22   s22   pt2   s22s  vdd   sg13_hv_pmos  w=4u   l=0.5u
 XMs22c  op2p  vcp   s22   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
 XRs22   vdd   s22s  vss   rppd                w=1u   l=30u
-XMs23   s23   pt2   s23s  vdd   sg13_hv_pmos  w=4.4u l=0.5u
+XMs23   s23   pt2   s23s  vdd   sg13_hv_pmos  w=4.72u l=0.5u
 XMs23c  op3p  vcp   s23   vdd   sg13_hv_pmos  w=14u  l=0.5u  ng=2
-XRs23   vdd   s23s  vss   rppd                w=1u   l=26.86u
+XRs23   vdd   s23s  vss   rppd                w=1u   l=25.04u
 
 .ends
