@@ -70,16 +70,21 @@ test: pytest gds model signoff
 pytest: logic
 	$(PYTHON) -m pytest tests -q
 
-# Every configuration runs side by side, each in its own folder under
-# build/signoff, and each log is printed whole when it ends. The biquads
-# extract the drawn leaves again for themselves.
+# The leaf configurations run side by side first. The two biquads then run
+# side by side on four cores each, with two ngspice runs to a testbench, so
+# that the machine is not oversubscribed and no testbench reaches its
+# time-out (doc/notes/ci-seed-store.md).
 signoff: gds logic model
-	$(MAKE) --no-print-directory -j6 -Otarget $(addprefix signoff-,$(LEAVES) $(ASSEMBLIES))
+	$(MAKE) --no-print-directory -j4 -Otarget $(addprefix signoff-,$(LEAVES))
+	PILOT_BPF_WORKERS=2 $(MAKE) --no-print-directory -j2 -Otarget $(addprefix signoff-,$(ASSEMBLIES))
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-$(addprefix signoff-,$(LEAVES) $(ASSEMBLIES)): signoff-%:
+$(addprefix signoff-,$(LEAVES)): signoff-%:
 	signoff run signoff/$*.toml
+
+$(addprefix signoff-,$(ASSEMBLIES)): signoff-%:
+	signoff run -j 4 signoff/$*.toml
 
 # ---- corner crossings and mismatch -------------------------------------------
 # Each run is kept by benches/record.sh beside its log. A miss or a crashed run

@@ -77,14 +77,20 @@ def bisect(corner, assembly=fixture.PILOT_BPF, results=None):
 
 
 def side_response(corner, code, idc, assembly):
-    """BP figures at another input DC, seeded from the state at the running DC first."""
+    """BP figures at another input DC, or None where that DC has no running state."""
     # Newton usually reaches the state at another DC from the 2 uA seed, which
     # saves two seed transients. Where it does not, the DC gets seeds of its own.
     try:
         data, _ = response(corner, code, idc, assembly, seed_idc=RUN_IDC)
     except fixture.BenchError as error:
         print(f"note: {error}; seeding at {idc * 1e6:g} uA", flush=True)
-        data, _ = response(corner, code, idc, assembly)
+        try:
+            data, _ = response(corner, code, idc, assembly)
+        except fixture.BenchError as error:
+            # The rows are read at the running DC, so a miss here is printed
+            # as a figure of its own and does not stop them.
+            print(f"note: {error}", flush=True)
+            return None
     return bandpass(data["frequency"], data["i(vlbp)"])
 
 
@@ -114,8 +120,10 @@ def body(corner, assembly, sweep=False):
         fixture.say("rejection_db", state["rejection_db"])
         sides = fixture.each(lambda idc: side_response(corner, code, idc, assembly), SIDE_IDC)
         for idc, side in zip(SIDE_IDC, sides):
-            fixture.say(f"f0_{idc * 1e6:g}ua_mhz", side["f0_hz"] / 1e6)
-            fixture.say(f"q_{idc * 1e6:g}ua", side["q"])
+            fixture.say(f"running_{idc * 1e6:g}ua", int(side is not None))
+            if side is not None:
+                fixture.say(f"f0_{idc * 1e6:g}ua_mhz", side["f0_hz"] / 1e6)
+                fixture.say(f"q_{idc * 1e6:g}ua", side["q"])
     for c in sorted(results):
         fixture.say(f"f0_code{c}_mhz", results[c][0]["f0_hz"] / 1e6)
 

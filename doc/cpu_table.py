@@ -4,8 +4,9 @@
 """Print a Markdown table of the CPU time that each testbench took.
 
 Reads the cpu_s figure that every command testbench prints at its end, from the
-run folders that `signoff run signoff/pilot_bpf.toml` leaves. A run without
-that figure is counted and named, never taken as zero.
+run folders that `signoff run` leaves for each configuration named on the
+command line (pilot_bpf and pilot_bpf_diff by default). A run without that
+figure is counted and named, never taken as zero.
 """
 
 import re
@@ -14,19 +15,23 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "signoff" / "pilot_bpf" / "spec"
+SIGNOFF = ROOT / "build" / "signoff"
+CONFIGS = ("pilot_bpf", "pilot_bpf_diff")
 CPU = re.compile(r"^cpu_s = ([0-9.eE+-]+)$", re.MULTILINE)
 
 
-def main():
-    logs = sorted(RUNS.glob("*/*/command.log"))
-    if not logs:
-        sys.exit(f"no command logs under {RUNS}")
+def main(configs):
+    logs = []
+    for config in configs:
+        found = sorted((SIGNOFF / config / "spec").glob("*/*/command.log"))
+        if not found:
+            sys.exit(f"no command logs under {SIGNOFF / config / 'spec'}")
+        logs += [(config, log) for log in found]
     seconds = defaultdict(float)
     runs = defaultdict(int)
     missing = defaultdict(list)
-    for log in logs:
-        bench, run = log.parts[-3], log.parts[-2]
+    for config, log in logs:
+        bench, run = f"{config} {log.parts[-3]}", log.parts[-2]
         found = CPU.findall(log.read_text())
         if not found:
             missing[bench].append(run)
@@ -34,7 +39,7 @@ def main():
         seconds[bench] += float(found[-1])
         runs[bench] += 1
 
-    print("| Testbench | Runs | CPU time | Runs without a figure |")
+    print("| Configuration and testbench | Runs | CPU time | Runs without a figure |")
     print("|---|---|---|---|")
     for bench in sorted(set(runs) | set(missing)):
         absent = ", ".join(missing[bench]) or "none"
@@ -43,4 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:] or CONFIGS)

@@ -171,7 +171,7 @@ Two commands rebuild everything on a fresh machine:
 
 ```
 make sim    # the whole biquad at typical, printing the figures above
-make test   # what CI runs: the tune_reg netlist, pytest, the GDS, the model, then signoff run on the four leaf configurations side by side and on signoff/pilot_bpf.toml
+make test   # what CI runs: the tune_reg netlist, pytest, the GDS, the model, then signoff run on the four leaf configurations, signoff/pilot_bpf.toml and signoff/pilot_bpf_diff.toml side by side
 ```
 
 The tuning register tune_reg is described in doc/tune_reg.md. `make logic`
@@ -186,7 +186,10 @@ over the same 30 samples (benches/qterms.sp). Each writes its logs under
 build/, and their results are in doc/corners.md.
 `make model-thd` records the BP distortion of the model against tone and DC at
 the four corners, and `make model-crossings` runs the model testbench at the
-nine crossings. Their results are in doc/model_records.md.
+nine crossings. Their results are in doc/model_records.md. In CI, trim finds
+the code by bisection, so `make codes` runs the full sweep of all 16 codes at
+the four corners into build/records, from which doc/plots/plots.py draws the
+tuning curve and the responses.
 
 The project needs `signoff`, the sign-off command of this machine, as well as
 ngspice 45, OpenVAF for the Verilog-A model and the IHP SG13G2 kit under
@@ -231,11 +234,11 @@ The last line of
 means that every failing item is on the list in signoff/pending, which CI
 prints.
 
-## 6 Files
+## 7 Files
 
 | Path | Content |
 |---|---|
-| spice/ | one cell per file (ccta, ccta_in, bias, tune_dac) and the assembly pilot_bpf.spice |
+| spice/ | one cell per file (ccta, ccta_in, bias, tune_dac, fdccta, fdccta_in) and the assemblies pilot_bpf.spice and pilot_bpf_diff.spice |
 | layout/ | one layout script for each leaf cell (ccta, ccta_in, bias, tune_dac), the drawing steps they share (draw.py) and the PNG writer |
 | model/ | the Verilog-A CCTA model, its extraction script and the stop-band predictor |
 | rtl/ | tune_reg.sv, the tuning register |
