@@ -128,10 +128,15 @@ def make(work, log, *arguments):
     # is written under FLOW_HOME.
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", *arguments]
+    # The flow gets a make of its own. Under make test the variables of the
+    # calling make (its -j, -O and jobserver) reached it, and it stopped at
+    # floorplan for want of the synthesis results.
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     try:
         with (work / log).open("w") as stream:
-            done = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT,
-                                  timeout=FLOW_SECONDS)
+            done = subprocess.run(command, cwd=work, env=env, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=FLOW_SECONDS)
     except FileNotFoundError:
         raise BenchError("make is not installed") from None
     except subprocess.TimeoutExpired:
