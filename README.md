@@ -71,69 +71,65 @@ The ports of the assembly `pilot_bpf` (spice/pilot_bpf.spice) are listed below.
 ## 3 Results
 
 The table below gives the least and greatest figure of each row over the four
-locked corners (tt, slow, fast and cold), from one clean-clone run of .ci/run on
-revision a21bb25, whose circuit is the one on main. That run ended in SIGNOFF
-PASS for signoff/ccta.toml and in SIGNOFF OPEN for signoff/pilot_bpf.toml,
-where the one open row is q_nominal at cold. U1 and U2 ran on the extracted
-netlist of the drawn ccta, thd loaded its code through the synthesised tune_reg
-on the kit's standard-cell SPICE, and ccta_in, bias and tune_dac ran on their
-schematics with estimated wire loads. The datasheet (doc/datasheet.md) gives
-every row with its corners.
+locked corners (tt, slow, fast and cold), from the clean-clone run of .ci/run
+on revision 30a2d4e. Its circuit is the one on main. U1 and U2 ran on the
+extracted netlist of the drawn ccta and U3 on that of the drawn ccta_in, thd
+loaded its code through the synthesised tune_reg on the kit's standard-cell
+SPICE, and bias and tune_dac ran on their schematics, because with every leaf
+extracted no DC solution of the biquad was found (pilot_bpf_leaves_extracted
+in signoff/pending). The tune_reg flow stopped in that run for a fault of its
+testbench that is fixed since (section 5), so its three rows come from the
+run of revision a21bb25, whose tune_reg is the one on main. The datasheet
+(doc/datasheet.md) still gives the figures of revision a21bb25, because its
+generator needs every row of the run and the flow rows had no value.
 
 | Figure | Limit | Least | Greatest | Worst corner |
 |---|---|---|---|---|
-| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -87.0 dB | -86.1 dB | fast |
-| f0 error after tuning | +/- 4% | -2.66% | +1.92% | fast |
-| f0 at the reset code, untrimmed | reported | 1.642 MHz | 2.515 MHz | |
-| Q | 0.9 to 1.1 | 0.962 | 1.068 | cold |
-| Q, project row q_nominal | 0.96 to 1.04 | 0.962 | 1.068 | cold, missed |
-| Q, 3 sigma of 30 samples, tt (q_mismatch) | 0.9 to 1.1 | 0.928 | 1.069 | tt |
-| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -52.6 dBc | -44.8 dBc | fast |
-| Tone gain after tuning | +/- 1 dB | +0.27 dB | +0.74 dB | cold |
-| Tone gain at the reset code, tt | +/- 1 dB | +0.41 dB | | tt |
-| Supply power, tt | at most 1.5 mW | 1.336 mW | | tt |
-| Least loop phase margin | at least 45 deg | 48.4 deg | 64.4 deg | fast |
-| Start-up settling | at most 20 us | 0.84 us | 1.33 us | slow |
-| Supply current with en low, tt (pd_supply) | at most 1 uA | 0.021 uA | | tt |
-| Wake from en rising (pd_wake) | at most 20 us | 1.32 us | 2.19 us | slow |
-| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.29 dB | +0.28 dB | tt |
-| g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 4.4e5 | 5.1e5 | slow |
-| BP floor of the Verilog-A model at 100 Hz, worst of 16 codes | at most -60 dB | -85.8 dB | -82.1 dB | slow |
-| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.08 dB | 0.14 dB | fast |
+| BP floor at 100 Hz | at most -60 dB (stretch -70 dB) | -87.2 dB | -86.3 dB | fast |
+| f0 error after tuning | +/- 4% | -1.76% | +2.15% | cold |
+| f0 at the reset code, untrimmed | reported | 1.648 MHz | 2.548 MHz | |
+| Q | 0.9 to 1.1 | 0.967 | 1.087 | cold |
+| Q, project row q_nominal | 0.96 to 1.04 | 0.967 | 1.087 | cold, missed |
+| Q, 3 sigma of 30 samples, tt (q_mismatch) | 0.9 to 1.1 | 0.941 | 1.074 | tt |
+| BP THD, worse of 2 uA and 3 uA DC | at most -40 dBc | -52.1 dBc | -44.6 dBc | fast |
+| Tone gain after tuning | +/- 1 dB | +0.45 dB | +0.93 dB | cold |
+| Tone gain at the reset code, tt | +/- 1 dB | +0.59 dB | | tt |
+| Supply power, tt | at most 1.5 mW | 1.332 mW | | tt |
+| Least loop phase margin | at least 45 deg | 48.3 deg | 63.3 deg | fast |
+| Start-up settling | at most 20 us | 0.80 us | 1.31 us | slow |
+| Supply current with en low, tt (pd_supply) | at most 1 uA | 0.040 uA | | tt |
+| Wake from en rising (pd_wake) | at most 20 us | 1.47 us | 3.21 us | slow |
+| LP DC gain, 3 sigma of 30 samples, tt | +/- 0.5 dB | -0.27 dB | +0.24 dB | tt |
+| g_m R_Z of the extracted ccta (zgain, signoff/ccta.toml, tt, slow, fast) | at least 1000 (stretch 3162) | 4.5e5 | 5.3e5 | slow |
+| BP floor of the Verilog-A model at 100 Hz, worst of 16 codes | at most -60 dB | -86.0 dB | -82.3 dB | slow |
+| Model against transistors on the BP floor, 100 Hz and 1 Hz | at most 2 dB | 0.08 dB | 0.22 dB | tt |
 | tune_reg testbench failures and unknowns after reset (Icarus) | 0 | 0 | 0 | one run |
-| tune_reg setup and hold slack at 50 MHz, slow and fast, 5% derate | at least 0 ns | 0.19 ns (hold) | 15.25 ns (setup) | one run |
-| tune_reg router and KLayout DRC violations | 0 | 0 | 0 | one run |
+| tune_reg setup and hold slack at 50 MHz, slow and fast, 5% derate (revision a21bb25) | at least 0 ns | 0.19 ns (hold) | 15.25 ns (setup) | one run |
+| tune_reg router and KLayout DRC violations (revision a21bb25) | 0 | 0 | 0 | one run |
 
-The least loop margin is the pair loop of U3 at code 15 at fast, 48.4 deg. It
-meets the row but lies below the design figure of 60 deg, and it fell when the
-damping copy a3 was raised by 10% to centre Q. Q spans 0.962 (slow, code 12)
-to 1.068 (cold, code 2) after tuning, so q_nominal misses at cold and stands in
-signoff/pending with the attempts of doc/notes/biquad-q-corners.md. At tt with
-2 uA of input DC, trim gave output DC currents of -0.07 uA (hp), -0.07 uA (bp)
-and +2.07 uA (lp, against 2.25 uA from the pre-cancel). The crossings, the
-mismatch record and the terms of Q are in doc/corners.md. The model and its
-records are described in doc/model.md and doc/model_records.md, and the model
-testbench at the ss_cold_bcs crossing still stops in the block testbench of U3.
+The least loop margin is the pair loop of U3 at code 15 at fast, 48.3 deg. It
+meets the row but lies below the design figure of 60 deg. Q spans 0.967
+(slow, code 12) to 1.087 (cold, code 2) after tuning, so q_nominal misses at
+cold and stands in signoff/pending with the attempts of
+doc/notes/biquad-q-corners.md. The crossings, the mismatch record and the
+terms of Q are in doc/corners.md, and were taken before ccta_in was drawn. The
+model and its records are described in doc/model.md and doc/model_records.md,
+and the model testbench at the ss_cold_bcs crossing still stops in the block
+testbench of U3.
 
 The project's own script for LU.b and the wide-metal spacing rules is not
 written. Both rules are in the kit's KLayout deck that the drc check of each
 cell's configuration runs on its drawn cell, and the project writes no copy of
 a check that its sign-off makes.
 
-The power-down figures of the startup testbench are given below, from the same
-run of revision a21bb25. The supply current is the current into the IP's vdd and vdd_d pins at the
-end of 30 us with en low, with the photodiode fed from its own source, and iin
-is the highest level of the X3 node there with 3 uA of photocurrent. Wake is
-the time from en rising, from the zero state with 2 uA of photocurrent and no
-tone, until iref is within 5% of its running value and every Z node within
-5 mV of its running level.
-
-| Corner | Supply current, lit 3 uA | Supply current, dark | iin, lit | Wake |
-|---|---|---|---|---|
-| tt | 0.021 uA | 0.021 uA | 16.9 mV | 1.41 us |
-| slow | 0.017 uA | 0.017 uA | 14.1 mV | 2.19 us |
-| fast | 0.038 uA | 0.038 uA | 19.7 mV | 1.32 us |
-| cold | 0.016 uA | 0.016 uA | 11.0 mV | 1.57 us |
+The power-down figures of the startup testbench (pd_supply, pd_wake) are
+given in the table above, from the run of revision 30a2d4e. The supply
+current is the current into the IP's vdd and vdd_d pins at the end of 30 us
+with en low, with the photodiode fed from its own source. Wake is the time
+from en rising, from the zero state with 2 uA of photocurrent and no tone,
+until iref is within 5% of its running value and every Z node within 5 mV of
+its running level. The figures of each corner are in the run folders of
+startup.
 
 ## 4 First-cut measurements
 
@@ -199,35 +195,46 @@ $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
 runs six testbenches one after another at tt, and has not been timed since
 tune_reg drove thd.
-`make test` took 21.9 minutes (1314 s) of wall time on eight cores in the
-clean-clone CI run of revision a21bb25 with an empty HOME, and ended in SIGNOFF
-PASS for signoff/ccta.toml and SIGNOFF OPEN for signoff/pilot_bpf.toml. Its
-spec stage took 881 s and its faults stage 267 s. Records outside CI ran beside
-it at the lowest priority (nice 19), so the figure is an upper bound. A second
-clean-clone run on revision 374c62c, which changes only documents and the
-pending list, took 20.9 minutes (1251 s) with the same verdicts and every
-planted fault caught. Each
-testbench runs up to four ngspice runs at once, each on one thread
-(doc/notes/ci-wall-time.md).
+`make test` took 50.4 minutes (3026 s) of wall time on eight cores in the
+clean-clone CI run of revision 30a2d4e with an empty HOME, against the 30
+minutes that CI aims at, and the figure stands in signoff/pending. The four
+leaf configurations ran side by side first and ended in SIGNOFF PASS. The two
+biquads then ran side by side on four cores each, with two ngspice runs to a
+testbench. Their spec stages took 2018 s (pilot_bpf) and 1772 s
+(pilot_bpf_diff), and the faults stage of pilot_bpf 678 s. That run ended in
+SIGNOFF FAIL for both biquads, on two faults of the project that are fixed
+since: the stock flow of tune_reg inherited the flags of the calling make and
+stopped at floorplan (doc/notes/ci-flow-makeflags.md), and planted fault 5
+was aimed at a row whose testbench gives no figure under it. Every other
+failing item was on the pending list. Other simulations ran beside it on one
+to three cores, so the figure is an upper bound. The seeds of the DC state are shared by every testbench and sample
+of a corner, trim bisects the code and thd stops its tones at 10 us
+(doc/notes/ci-seed-store.md).
 
 Every command testbench prints its CPU time, its own and that of the
 simulators it starts, as cpu_s. The table below sums it over the runs of the
-spec stage of that CI run, as doc/cpu_table.py prints it from the run folders.
-The zgain deck of signoff/ccta.toml (145 s of wall time in its spec stage) and
-the reruns of the faults stage are not in it.
+spec stages of that CI run, as doc/cpu_table.py prints it from the run
+folders. A seed is counted in the testbench that made it. The flow testbench
+stopped, so it has no figure. The decks of the leaf configurations and the
+reruns of the faults stage are not in it.
 
-| Testbench | Runs | CPU time |
+| Configuration and testbench | Runs | CPU time |
 |---|---|---|
-| trim | 4 | 15.4 min |
-| thd | 4 | 38.3 min |
-| tone | 1 | 1.5 min |
-| lp | 30 | 19.9 min |
-| stab | 4 | 9.0 min |
-| startup | 4 | 19.1 min |
-| model | 4 | 6.7 min |
-| logic | 1 | 0.0 min |
-| flow | 1 | 1.3 min |
-| all | 53 | 111.2 min |
+| pilot_bpf trim | 4 | 21.7 min |
+| pilot_bpf thd | 4 | 40.8 min |
+| pilot_bpf tone | 1 | 2.1 min |
+| pilot_bpf lp | 30 | 7.5 min |
+| pilot_bpf stab | 4 | 5.6 min |
+| pilot_bpf startup | 4 | 36.9 min |
+| pilot_bpf model | 4 | 5.9 min |
+| pilot_bpf logic | 1 | 0.0 min |
+| pilot_bpf_diff trim | 4 | 24.5 min |
+| pilot_bpf_diff thd | 4 | 34.4 min |
+| pilot_bpf_diff tone | 1 | 1.4 min |
+| pilot_bpf_diff lp | 30 | 7.1 min |
+| pilot_bpf_diff stab | 4 | 8.2 min |
+| pilot_bpf_diff startup | 4 | 17.0 min |
+| all | 99 | 212.9 min |
 
 The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
