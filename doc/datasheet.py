@@ -6,10 +6,15 @@
     python3 doc/datasheet.py "clean-clone CI run of revision 1234abc" [RUNS]
 
 It reads the run folder of every configuration under RUNS (RUNS defaults to build/signoff) as
-`signoff run` left them, and fails on any missing row, corner or figure.
+`signoff run` left them, and fails on any missing row, corner or figure. The
+area block alone can be written from runs of the lvs check of the four leaf
+configurations:
+
+    python3 doc/datasheet.py --area "name of the run" [RUNS]
 """
 
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -185,30 +190,39 @@ def offsets(run):
 
 # ---- area --------------------------------------------------------------------
 
-# The top level is not drawn. Its wiring is estimated as a channel of this
-# width around each drawn cell, taken as square.
-CHANNEL_UM = 10.0
 COUNT = {"ccta": 2, "ccta_in": 1, "bias": 1, "tune_dac": 1}
+INSTANCES = {"ccta": " (U1, U2)", "ccta_in": " (U3)"}
+
+
+def drawn_area(cell):
+    """Bounding box of a drawn leaf from report.json of its configuration.
+
+    The lvs check gives the figure, so a run of that check alone has it too.
+    """
+    path = RUNS / cell / "report.json"
+    if not path.exists():
+        raise SheetError(f"{path} is missing; run signoff first")
+    figure = json.loads(path.read_text()).get("figures", {}).get(f"{cell}.area_um2")
+    if not isinstance(figure, (int, float)):
+        raise SheetError(f"{cell}: no area figure in {path.name}")
+    return float(figure)
 
 
 def area(run):
     lines = ["| Block | Count | Area each | Source |", "|---|---|---|---|"]
-    total = wiring = 0.0
+    total = 0.0
     for cell, count in COUNT.items():
-        found = values_of(cell).get("area")
-        if not found:
-            raise SheetError(f"{cell}: no area figure")
-        drawn = found[0][0]
+        # Rounded first, so that the printed column adds up to the sum.
+        drawn = round(drawn_area(cell))
         total += count * drawn
-        wiring += count * ((drawn ** 0.5 + CHANNEL_UM) ** 2 - drawn)
-        instances = " (U1, U2)" if cell == "ccta" else ""
-        lines.append(f"| {cell}{instances} | {count} | {drawn:.0f} um2 | drawn, bounding box from signoff |")
-    lines.append(f"| top-level wiring | | {wiring:.0f} um2 | estimate |")
-    lines.append(f"| analog part | | {total + wiring:.0f} um2 | drawn cells and the wiring estimate, without tune_reg |")
-    return (f"The areas of the drawn cells below are signoff's figures in the {run}. The top level "
-            "is not drawn, and its wiring is an estimate: a channel "
-            f"{CHANNEL_UM:g} um wide around each cell, taken as a square of its area. Its nets keep their "
-            "estimated wire loads in spice/pilot_bpf.spice.\n\n" + "\n".join(lines))
+        lines.append(f"| {cell}{INSTANCES.get(cell, '')} | {count} | {drawn:.0f} um2 "
+                     "| drawn, bounding box from signoff |")
+    lines.append(f"| analog part | | {total:.0f} um2 | sum of the drawn cells, ccta twice |")
+    return (f"The areas below are the bounding boxes of the drawn leaf cells that signoff reports "
+            f"in the {run}, and the analog part is their sum. The top level that joins them is "
+            "not drawn, so its wiring is not in the sum; its nets keep their estimated wire loads "
+            "in spice/pilot_bpf.spice. tune_reg is not in the sum either (see below).\n\n"
+            + "\n".join(lines))
 
 
 def replace(text, name, body):
@@ -222,14 +236,19 @@ def replace(text, name, body):
 
 def main(argv):
     global RUNS
-    if len(argv) not in (2, 3):
-        raise SheetError('usage: doc/datasheet.py "name of the run" [RUNS]')
-    if len(argv) == 3:
-        RUNS = Path(argv[2]).resolve()
+    args = argv[1:]
+    only_area = args[:1] == ["--area"]
+    if only_area:
+        args = args[1:]
+    if len(args) not in (1, 2):
+        raise SheetError('usage: doc/datasheet.py [--area] "name of the run" [RUNS]')
+    if len(args) == 2:
+        RUNS = Path(args[1]).resolve()
     text = SHEET.read_text()
-    text = replace(text, "electrical", electrical(argv[1]))
-    text = replace(text, "offsets", offsets(argv[1]))
-    text = replace(text, "area", area(argv[1]))
+    if not only_area:
+        text = replace(text, "electrical", electrical(args[0]))
+        text = replace(text, "offsets", offsets(args[0]))
+    text = replace(text, "area", area(args[0]))
     SHEET.write_text(text)
 
 

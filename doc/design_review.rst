@@ -350,3 +350,10 @@ datasheet stay open until those parts are built.
        vref and cmr to z2p. The Z2 pair latches, and the running-state check
        of tone stops it, so the row power of ``signoff/pilot_bpf_diff.toml``
        has no value.
+   * - R32
+     - minor
+     - Tuning by the loudest code, or f0 read at the BP peak, can miss f0 or
+       Q rows.
+     - Datasheet sections 5 and 7 define f0 and Q, and bisect f0 at the
+       operating DC.
+     - trim bisects on f0.

@@ -82,6 +82,8 @@ testbench that is fixed since (section 5), so its three rows come from the
 run of revision a21bb25, whose tune_reg is the one on main. The datasheet
 (doc/datasheet.md) still gives the figures of revision a21bb25, because its
 generator needs every row of the run and the flow rows had no value.
+f0 and Q in both tables of this README are those that the datasheet defines
+in its section 5.
 
 | Figure | Limit | Least | Greatest | Worst corner |
 |---|---|---|---|---|
