@@ -197,46 +197,44 @@ $FLOW_HOME. The measurement code needs
 numpy, and the tests need pytest; .ci/run installs both from PyPI. `make sim`
 runs six testbenches one after another at tt, and has not been timed since
 tune_reg drove thd.
-`make test` took 50.4 minutes (3026 s) of wall time on eight cores in the
-clean-clone CI run of revision 30a2d4e with an empty HOME, against the 30
-minutes that CI aims at, and the figure stands in signoff/pending. The four
-leaf configurations ran side by side first and ended in SIGNOFF PASS. The two
-biquads then ran side by side on four cores each, with two ngspice runs to a
-testbench. Their spec stages took 2018 s (pilot_bpf) and 1772 s
-(pilot_bpf_diff), and the faults stage of pilot_bpf 678 s. That run ended in
-SIGNOFF FAIL for both biquads, on two faults of the project that are fixed
-since: the stock flow of tune_reg inherited the flags of the calling make and
-stopped at floorplan (doc/notes/ci-flow-makeflags.md), and planted fault 5
-was aimed at a row whose testbench gives no figure under it. Every other
-failing item was on the pending list. Other simulations ran beside it on one
-to three cores, so the figure is an upper bound. The seeds of the DC state are shared by every testbench and sample
-of a corner, trim bisects the code and thd stops its tones at 10 us
+`.ci/run`, which calls `make test`, took 48.8 minutes (2926 s) of wall time
+on eight cores in the clean-clone CI run of revision 2e6bb9a with an empty
+HOME and nothing else running, against the 30 minutes that CI aims at, and
+the figure stands in signoff/pending. The four leaf configurations ran side
+by side first and ended in SIGNOFF PASS. The two biquads then ran side by
+side on four cores each, with two ngspice runs to a testbench. Their spec
+stages took 1731 s (pilot_bpf) and 1472 s (pilot_bpf_diff), and their faults
+stages 712 s and 1168 s. pilot_bpf_diff ended in SIGNOFF PASS, fault 5
+caught. pilot_bpf ended in SIGNOFF OPEN, with q_nominal at cold its only
+failing item, which is on the pending list, and faults 1, 3 and 4 caught.
+The seeds of the DC state are shared by every testbench and sample of a
+corner, trim bisects the code and thd stops its tones at 10 us
 (doc/notes/ci-seed-store.md).
 
 Every command testbench prints its CPU time, its own and that of the
 simulators it starts, as cpu_s. The table below sums it over the runs of the
 spec stages of that CI run, as doc/cpu_table.py prints it from the run
-folders. A seed is counted in the testbench that made it. The flow testbench
-stopped, so it has no figure. The decks of the leaf configurations and the
-reruns of the faults stage are not in it.
+folders. A seed is counted in the testbench that made it. The decks of the
+leaf configurations and the reruns of the faults stage are not in it.
 
 | Configuration and testbench | Runs | CPU time |
 |---|---|---|
 | pilot_bpf trim | 4 | 21.7 min |
-| pilot_bpf thd | 4 | 40.8 min |
+| pilot_bpf thd | 4 | 45.4 min |
 | pilot_bpf tone | 1 | 2.1 min |
 | pilot_bpf lp | 30 | 7.5 min |
-| pilot_bpf stab | 4 | 5.6 min |
-| pilot_bpf startup | 4 | 36.9 min |
-| pilot_bpf model | 4 | 5.9 min |
+| pilot_bpf stab | 4 | 4.9 min |
+| pilot_bpf startup | 4 | 30.1 min |
+| pilot_bpf model | 4 | 5.5 min |
 | pilot_bpf logic | 1 | 0.0 min |
-| pilot_bpf_diff trim | 4 | 24.5 min |
-| pilot_bpf_diff thd | 4 | 34.4 min |
+| pilot_bpf flow | 1 | 2.0 min |
+| pilot_bpf_diff trim | 4 | 24.3 min |
+| pilot_bpf_diff thd | 4 | 38.9 min |
 | pilot_bpf_diff tone | 1 | 1.4 min |
 | pilot_bpf_diff lp | 30 | 7.1 min |
-| pilot_bpf_diff stab | 4 | 8.2 min |
-| pilot_bpf_diff startup | 4 | 17.0 min |
-| all | 99 | 212.9 min |
+| pilot_bpf_diff stab | 4 | 7.2 min |
+| pilot_bpf_diff startup | 4 | 14.2 min |
+| all | 100 | 212.3 min |
 
 The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
